@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim check test signoff sweep amplitude crossings clean
+
+all: sim
+
+sim:
+	signoff sim signoff/sopxo.toml osc --corner tt
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+sweep:
+	$(PYTHON) scripts/sweep.py
+
+amplitude:
+	$(PYTHON) scripts/amplitude.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,1 @@
+"""Measurement code for the sopxo crystal-oscillator benches."""

@@ -1,0 +1,45 @@
+"""Voids a bench run whose operating point fell back to a transient one."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+FALLBACK = "Transient op started"
+
+
+class RunLogError(RuntimeError):
+    pass
+
+
+def check(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunLogError(f"{path}: no simulator log")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise RunLogError(f"{path}: the simulator log is empty")
+    if FALLBACK in text:
+        raise RunLogError(f"{path}: the operating point fell back to a transient, so the run is void")
+
+
+def default_log():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RunLogError("no log given and SIGNOFF_DIR is not set")
+    return Path(folder) / "run.log"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopxo.runlog", description=__doc__)
+    parser.add_argument("log", nargs="?", help="ngspice output (default $SIGNOFF_DIR/run.log)")
+    arguments = parser.parse_args(argv)
+    try:
+        check(arguments.log or default_log())
+    except RunLogError as error:
+        print(f"sopxo.runlog: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sopxo import settle
+from sopxo.waves import WaveformError, write_wrdata
+
+RAMP_END = 10e-6
+TIME = np.linspace(0, 60e-6, 6001)
+
+
+def first_order(dc, tau, start=RAMP_END):
+    """Rise from 0 V towards dc with time constant tau after start, in band at start + tau ln 10."""
+    return dc * (1 - np.exp(-np.clip(TIME - start, 0, None) / tau))
+
+
+def piecewise(dc, points):
+    """Deviation from dc as a fraction of |dc|, linear between (time, fraction) points."""
+    times, fractions = zip(*points)
+    return dc + abs(dc) * np.interp(TIME, times, fractions)
+
+
+def columns(**signals):
+    result = {"time": TIME}
+    for name, (wave, dc) in signals.items():
+        result[name] = wave
+        result[name + "_dc"] = np.full_like(TIME, dc)
+    return result
+
+
+# one signal
+
+@pytest.mark.parametrize("dc, tau", [(0.45, 2e-6), (1.2, 0.7e-6), (-0.3, 3e-6)])
+def test_first_order(dc, tau):
+    expected = tau * math.log(10)
+    assert settle.settling_time(TIME, first_order(dc, tau), dc, RAMP_END) == pytest.approx(expected, abs=2e-9)
+
+
+def test_last_entry_into_band_counts():
+    # in the band at 13 us, out again from 16 us, back in for good at 21.667 us
+    wave = piecewise(0.5, [(0, -1.0), (10e-6, -0.4), (13e-6, -0.1), (15e-6, 0.0),
+                           (16e-6, 0.1), (19e-6, 0.3), (23e-6, 0.0)])
+    assert settle.settling_time(TIME, wave, 0.5, RAMP_END) == pytest.approx(35e-6 / 3, abs=1e-12)
+
+
+def test_band_is_relative_to_magnitude_of_negative_dc():
+    wave = piecewise(-0.8, [(0, 1.0), (15e-6, 0.0)])
+    assert settle.settling_time(TIME, wave, -0.8, RAMP_END) == pytest.approx(3.5e-6, abs=1e-12)
+
+
+def test_settled_before_ramp_end():
+    wave = piecewise(0.6, [(0, -1.0), (5e-6, -0.1), (8e-6, 0.0)])
+    assert settle.settling_time(TIME, wave, 0.6, RAMP_END) == 0.0
+
+
+def test_excursion_after_early_settling():
+    wave = piecewise(0.6, [(0, -1.0), (5e-6, -0.1), (8e-6, 0.0), (12e-6, 0.1), (14e-6, 0.3), (18e-6, 0.0)])
+    assert settle.settling_time(TIME, wave, 0.6, RAMP_END) == pytest.approx(20e-6 / 3, abs=1e-12)
+
+
+def test_not_settled_at_end_of_record():
+    wave = piecewise(0.5, [(0, -1.0), (20e-6, 0.0), (59e-6, 0.0), (60e-6, 0.2)])
+    with pytest.raises(WaveformError, match="not settled"):
+        settle.settling_time(TIME, wave, 0.5, RAMP_END)
+
+
+def test_zero_dc_is_rejected():
+    with pytest.raises(WaveformError, match="band is empty"):
+        settle.settling_time(TIME, np.zeros_like(TIME), 0.0, RAMP_END)
+
+
+def test_ramp_end_outside_record():
+    with pytest.raises(WaveformError, match="outside the record"):
+        settle.settling_time(TIME, first_order(0.5, 1e-6), 0.5, 70e-6)
+
+
+# figures
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_figure_is_latest_signal(first, second):
+    data = columns(xi=(first_order(0.4, first), 0.4), ng=(first_order(0.35, second), 0.35))
+    expected = 3e-6 * math.log(10)
+    assert settle.figure_time(data, ["xi", "ng"], RAMP_END) == pytest.approx(expected, abs=2e-9)
+
+
+def test_figure_names_the_unsettled_signal():
+    stuck = piecewise(0.4, [(0, -1.0), (60e-6, -0.5)])
+    data = columns(xi=(first_order(0.4, 1e-6), 0.4), ng=(stuck, 0.4))
+    with pytest.raises(WaveformError, match="ng: not settled"):
+        settle.figure_time(data, ["xi", "ng"], RAMP_END)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("amp_settle_us=xi,ng", ("amp_settle_us", ["xi", "ng"])),
+    ("buffer_settle_us=bin", ("buffer_settle_us", ["bin"])),
+])
+def test_parse_figure(text, expected):
+    assert settle.parse_figure(text) == expected
+
+
+@pytest.mark.parametrize("text", ["amp_settle_us", "amp_settle_us=", "=xi", "amp_settle_us=,"])
+def test_parse_figure_rejects(text):
+    with pytest.raises(WaveformError, match="not of the form"):
+        settle.parse_figure(text)
+
+
+# command line
+
+FIGURES = ["--ramp-end", "10e-6", "--figure", "amp_settle_us=xi,ng", "--figure", "buffer_settle_us=bin"]
+
+
+def write_startup(path, **signals):
+    defaults = {"xi": (first_order(0.4, 2e-6), 0.4), "ng": (first_order(0.35, 1e-6), 0.35),
+                "bin": (first_order(0.9, 4e-6), 0.9)}
+    write_wrdata(path, columns(**{**defaults, **signals}))
+    return path
+
+
+def run(argv, capsys):
+    status = settle.main([str(item) for item in argv])
+    output = capsys.readouterr()
+    return status, output.out, output.err
+
+
+def test_cli_figures(tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.dat")
+    status, out, err = run([path, *FIGURES], capsys)
+    assert status == 0 and err == ""
+    lines = out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["amp_settle_us", "buffer_settle_us"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(2 * math.log(10), abs=1e-3)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(4 * math.log(10), abs=1e-3)
+
+
+def test_cli_default_file(tmp_path, capsys, monkeypatch):
+    write_startup(tmp_path / "startup.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, out, _ = run(FIGURES, capsys)
+    assert status == 0 and out.startswith("amp_settle_us = ")
+
+
+def test_cli_unsettled_signal(tmp_path, capsys):
+    stuck = piecewise(0.9, [(0, -1.0), (60e-6, -0.15)])
+    path = write_startup(tmp_path / "startup.dat", bin=(stuck, 0.9))
+    status, out, err = run([path, *FIGURES], capsys)
+    assert status == 2 and out == "" and "bin: not settled" in err
+
+
+def test_cli_missing_file(tmp_path, capsys):
+    status, out, err = run([tmp_path / "startup.dat", *FIGURES], capsys)
+    assert status == 2 and out == "" and "no such file" in err
+
+
+def test_cli_missing_dc_column(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    data = columns(xi=(first_order(0.4, 2e-6), 0.4), ng=(first_order(0.35, 1e-6), 0.35), bin=(first_order(0.9, 4e-6), 0.9))
+    del data["ng_dc"]
+    write_wrdata(path, data)
+    status, out, err = run([path, *FIGURES], capsys)
+    assert status == 2 and out == "" and "missing columns ng_dc" in err
+
+
+def test_cli_bad_figure(tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.dat")
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us"], capsys)
+    assert status == 2 and out == "" and "not of the form" in err
+
+
+SMALL_FILE = """\
+ time xi xi_dc
+ 0 0 0.4
+ 1e-6 0.2 0.4
+ 2e-6 0.39 0.4
+ 3e-6 0.4 0.4
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (SMALL_FILE.replace(" 0.2 0.4", " 0.2"), "line 3 has 2 fields"),
+    (SMALL_FILE.replace("0.39", "O.39"), "not a number"),
+    (SMALL_FILE.replace(" 3e-6", " 1.5e-6"), "time does not increase"),
+])
+def test_cli_rejects_bad_files(tmp_path, capsys, text, message):
+    path = tmp_path / "startup.dat"
+    path.write_text(text)
+    status, out, err = run([path, "--ramp-end", "1e-6", "--figure", "amp_settle_us=xi"], capsys)
+    assert status == 2 and out == "" and message in err
+
+
+def test_module_entry_point(tmp_path):
+    path = write_startup(tmp_path / "startup.dat")
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run([sys.executable, "-m", "sopxo.settle", str(path), *FIGURES], cwd=root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.startswith("amp_settle_us = 4.60")
