@@ -24,7 +24,7 @@ rm m3 xo {rs}
 * starts at that current. Running amplitude fitted from make amplitude (doc/amplitude.md),
 * by supply, rs and temperature, which tells the three corners apart.
 .func irun(v, r, t) = 1e-3 * (0.3 + 0.0 * v + 0.0 * r + 0.0 * t)
-bpre m1 xi i = (ipre > 0 ? ipre : preload * irun(vdd, rs, temper)) * max(0, 1 - time / 1p)
+bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {rs}, temper)) * max(0, 1 - time / 1p)
 
 .options method=trap
 .control

@@ -20,17 +20,20 @@ set num_threads=1
 op
 set xi_bias = "$&v(xi)"
 set ng_bias = "$&v(xdut.xcore.ng)"
-set bin_bias = "$&v(xdut.xcore.bin)"
-save v(xi) v(xdut.xcore.ng) v(xdut.xcore.bin)
+set binn_bias = "$&v(xdut.xcore.binn)"
+set binp_bias = "$&v(xdut.xcore.binp)"
+save v(xi) v(xdut.xcore.ng) v(xdut.xcore.binn) v(xdut.xcore.binp)
 tran 2n 30u 0 2n
 let xi = v(xi)
 let ng = v(xdut.xcore.ng)
-let bin = v(xdut.xcore.bin)
+let binn = v(xdut.xcore.binn)
+let binp = v(xdut.xcore.binp)
 let xi_dc = 0 * time + $xi_bias
 let ng_dc = 0 * time + $ng_bias
-let bin_dc = 0 * time + $bin_bias
+let binn_dc = 0 * time + $binn_bias
+let binp_dc = 0 * time + $binp_bias
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat xi ng bin xi_dc ng_dc bin_dc
+wrdata startup.dat xi ng binn binp xi_dc ng_dc binn_dc binp_dc
 .endc
 .end

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sopxo import runlog
 from sopxo.waves import WaveformError, read_wrdata
 
 COLUMNS = ("clk", "imot", "pwr", "vddio")
@@ -155,9 +156,14 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=20, help="crystal cycles skipped before the window")
     parser.add_argument("--cycles", type=int, default=200, help="crystal cycles in the window")
     parser.add_argument("--lm", type=float, help="motional inductance [H], reports growth_ohm")
+    parser.add_argument("--log", nargs="?", const="", metavar="LOG",
+                        help="void the run if the ngspice log shows a transient operating point "
+                             "(default log $SIGNOFF_DIR/run.log)")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.log is not None:
+            runlog.check(arguments.log or runlog.default_log())
         if arguments.file:
             path = Path(arguments.file)
         elif os.environ.get("SIGNOFF_DIR"):
@@ -167,7 +173,7 @@ def main(argv=None):
         if arguments.lm is not None and not arguments.lm > 0:
             raise WaveformError(f"--lm must be positive, got {arguments.lm:g}")
         figures = measure_clock(read_wrdata(path, COLUMNS), arguments.settle, arguments.cycles, arguments.lm)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.clock: error: {error}", file=sys.stderr)
         return 2
 

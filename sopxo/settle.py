@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sopxo import runlog
 from sopxo.waves import WaveformError, read_wrdata
 
 BAND = 0.1
@@ -61,9 +62,14 @@ def main(argv=None):
     parser.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp [s]")
     parser.add_argument("--figure", action="append", required=True, metavar="NAME=SIGNAL[,SIGNAL...]",
                         help="figure reported as the latest settling time of its signals, in us")
+    parser.add_argument("--log", nargs="?", const="", metavar="LOG",
+                        help="void the run if the ngspice log shows a transient operating point "
+                             "(default log $SIGNOFF_DIR/run.log)")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.log is not None:
+            runlog.check(arguments.log or runlog.default_log())
         if arguments.file:
             path = Path(arguments.file)
         elif os.environ.get("SIGNOFF_DIR"):
@@ -74,7 +80,7 @@ def main(argv=None):
         signals = [signal for _, names in figures for signal in names]
         columns = read_wrdata(path, [*signals, *(signal + "_dc" for signal in signals)])
         results = [(name, 1e6 * figure_time(columns, names, arguments.ramp_end)) for name, names in figures]
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.settle: error: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,25 @@
 .subckt sopxo XI XO CLK VDD VDDIO VSS
-xamp XI XO NG VDD VSS sopxo_amp
-xbias XI XO NG NBIAS VDDIO VSS sopxo_bias
-xcaps XI XO NG BIN VSS sopxo_caps
+xcore XI XO XO CLK VDD VDDIO VSS sopxo_core
 .ends sopxo
+
+* xf is the feedback resistor's xo end, a separate port only so that the stability bench can break the loop
+.subckt sopxo_core XI XO XF CLK VDD VDDIO VSS
+xamp XI XO NG VDD VSS sopxo_amp
+xbias XI XF NG NBIAS VDDIO VSS sopxo_bias
+xcaps XI XO NG BINN BINP VSS sopxo_caps
+xbuffer BINN BINP IN INB VDD VSS NBIAS sopxo_buffer
+xshifter IN INB CLK VDDIO VSS sopxo_shifter
+
+* estimated wire loads
+* 0.1 fF/um of met2 over substrate with fringe, by route length; xi and xo also run to the pins
+cwxi XI VSS 30f
+cwxo XO VSS 30f
+cwxixo XI XO 5f
+cwng NG VSS 5f
+cwbinn BINN VSS 5f
+cwbinp BINP VSS 5f
+cwnbias NBIAS VSS 10f
+cwin IN VSS 5f
+cwinb INB VSS 5f
+cwclk CLK VSS 5f
+.ends sopxo_core

@@ -33,3 +33,14 @@ def test_default_log_follows_signoff_dir(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("rn_ohm = 300\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert runlog.main([]) == 0
+
+
+def test_clock_and_settle_refuse_a_void_run(tmp_path, capsys):
+    from sopxo import clock, settle
+    log = tmp_path / "run.log"
+    log.write_text("Note: Transient op started\n")
+    data = tmp_path / "missing.dat"
+    assert clock.main([str(data), "--log", str(log)]) == 2
+    assert "fell back" in capsys.readouterr().err
+    assert settle.main([str(data), "--ramp-end", "1e-6", "--figure", "a=xi", "--log", str(log)]) == 2
+    assert "fell back" in capsys.readouterr().err
