@@ -23,8 +23,8 @@ rm m3 xo {rs}
 * the source carries ipk through lm in the operating point and opens within 1 ps, so the crystal
 * starts at that current. Running amplitude fitted from make amplitude (doc/amplitude.md),
 * by supply, rs and temperature, which tells the three corners apart.
-.func irun(v, r, t) = 1e-3 * (0.3 + 0.0 * v + 0.0 * r + 0.0 * t)
-bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {rs}, temper)) * max(0, 1 - time / 1p)
+.func irun(v, d, r, t) = 1e-3 * (0.3 + 0.0 * v + 0.0 * d + 0.0 * r + 0.0 * t)
+bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, temper)) * max(0, 1 - time / 1p)
 
 .options method=trap
 .control
