@@ -1,6 +1,7 @@
 """Running amplitude of the crystal: preload several motional currents, interpolate growth to zero.
 
-Writes doc/amplitude.md and prints the .func line for benches/osc.sp. Run by `make amplitude`.
+Writes doc/amplitude.md and the `.func irun` line of benches/osc.sp.
+Run by `make amplitude`.
 """
 import sys
 from itertools import product
@@ -23,21 +24,10 @@ RUN_RS = 60
 WORKDIR = kit.ROOT / "build" / "amplitude"
 
 
-def netlist():
-    """The osc deck with the project's subcircuits written in, title line dropped."""
-    deck = (kit.ROOT / "benches" / "osc.sp").read_text().split("\n", 1)[1]
-    spice = kit.ROOT / "spice"
-    cells = "".join((spice / f"{name}.spice").read_text()
-                    for name in ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_buffer", "sopxo_shifter")
-                    if (spice / f"{name}.spice").exists())
-    deck = deck.replace(".include spice/sopxo.spice", cells + (spice / "sopxo.spice").read_text())
-    return deck.replace(".end\n", "").rstrip() + "\n"
-
-
 def growth(job):
     corner_name, vdd, vddio, preload = job
     corner = kit.corners()[corner_name]
-    body = netlist()
+    body = kit.bench_body("osc")
     overrides = f".param rs={RUN_RS}\n.param ipre={preload}\n"
     body = body.replace(".options method=trap", overrides + ".options method=trap")
     deck = "* running amplitude\n" + kit.header(corner, vdd=vdd, vddio=vddio, stdcells=True) + body + ".end\n"
@@ -89,7 +79,13 @@ def main():
                      + f" | {running[(corner_name, vdd, vddio, 10)] * 1e3:.3f} |")
     (kit.ROOT / "doc" / "amplitude.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    print(func_line(running, corner_names))
+    line = func_line(running, corner_names)
+    print(line)
+    path = kit.ROOT / "benches" / "osc.sp"
+    text = path.read_text()
+    start = text.index(".func irun(")
+    end = text.index("\n", start)
+    path.write_text(text[:start] + line + text[end:])
 
 
 def trilinear(values):

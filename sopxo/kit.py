@@ -48,6 +48,18 @@ def header(corner, vdd=None, vddio=None, stdcells=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
+CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_buffer", "sopxo_shifter")
+
+
+def bench_body(name):
+    """A bench deck with the project's subcircuits written in, without its title line and .end."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    spice = ROOT / "spice"
+    cells = "".join((spice / f"{cell}.spice").read_text() for cell in CELLS)
+    deck = deck.replace(".include spice/sopxo.spice", cells + (spice / "sopxo.spice").read_text())
+    return deck.replace(".end\n", "").rstrip() + "\n"
+
+
 def run(deck, workdir):
     """Run one ngspice deck in batch mode in a fresh folder; return its output and the folder."""
     os.makedirs(workdir, exist_ok=True)

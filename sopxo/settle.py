@@ -43,13 +43,49 @@ def settling_time(time, signal, dc, ramp_end):
     return max(settled - ramp_end, 0.0)
 
 
-def figure_time(columns, signals, ramp_end):
-    """Latest settling time [s] among signals, each judged against its own _dc column."""
+def cycle_mean(time, signal, period):
+    """Mean of signal over the period [s] that ends at each sample, from the first full period on.
+
+    An oscillating node's bias is its mean over a cycle; returns (time, mean).
+    """
+    if not period > 0:
+        raise WaveformError(f"averaging period {period:g} s is not positive")
+    if time[-1] - time[0] < 2 * period:
+        raise WaveformError(f"the record ({time[-1] - time[0]:g} s) is shorter than two periods of {period:g} s")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    later = time >= time[0] + period
+    earlier_area = np.interp(time[later] - period, time, area)
+    return time[later], (area[later] - earlier_area) / period
+
+
+def final_mean(time, signal, tail):
+    """Mean of signal over the last tail [s] of the record."""
+    if not 0 < tail < time[-1] - time[0]:
+        raise WaveformError(f"tail {tail:g} s is not inside the record ({time[-1] - time[0]:g} s)")
+    start = time[-1] - tail
+    inside = time > start
+    points = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / tail)
+
+
+def figure_time(columns, signals, ramp_end, period=None, tail=None):
+    """Latest settling time [s] among signals.
+
+    Without a period, each signal is judged against its own _dc column (the operating point). With a
+    period and a tail, as on an oscillating circuit, each signal's mean over one period is judged
+    against its mean over the last tail of the record.
+    """
     times = []
     for signal in signals:
         try:
-            times.append(settling_time(columns["time"], columns[signal], float(np.median(columns[signal + "_dc"])),
-                                       ramp_end))
+            if period is None:
+                dc = float(np.median(columns[signal + "_dc"]))
+                times.append(settling_time(columns["time"], columns[signal], dc, ramp_end))
+            else:
+                dc = final_mean(columns["time"], columns[signal], tail)
+                mean_time, mean = cycle_mean(columns["time"], columns[signal], period)
+                times.append(settling_time(mean_time, mean, dc, ramp_end))
         except WaveformError as error:
             raise WaveformError(f"{signal}: {error}") from None
     return max(times)
@@ -62,12 +98,16 @@ def main(argv=None):
     parser.add_argument("--ramp-end", type=float, required=True, help="end of the supply ramp [s]")
     parser.add_argument("--figure", action="append", required=True, metavar="NAME=SIGNAL[,SIGNAL...]",
                         help="figure reported as the latest settling time of its signals, in us")
+    parser.add_argument("--period", type=float, help="average each signal over this period [s], with --tail")
+    parser.add_argument("--tail", type=float, help="judge against the mean over this last part of the record [s]")
     parser.add_argument("--log", nargs="?", const="", metavar="LOG",
                         help="void the run if the ngspice log shows a transient operating point "
                              "(default log $SIGNOFF_DIR/run.log)")
     arguments = parser.parse_args(argv)
 
     try:
+        if (arguments.period is None) != (arguments.tail is None):
+            raise WaveformError("--period and --tail go together")
         if arguments.log is not None:
             runlog.check(arguments.log or runlog.default_log())
         if arguments.file:
@@ -78,15 +118,23 @@ def main(argv=None):
             raise WaveformError("no file given and SIGNOFF_DIR is not set")
         figures = [parse_figure(text) for text in arguments.figure]
         signals = [signal for _, names in figures for signal in names]
-        columns = read_wrdata(path, [*signals, *(signal + "_dc" for signal in signals)])
-        results = [(name, 1e6 * figure_time(columns, names, arguments.ramp_end)) for name, names in figures]
+        references = [] if arguments.period is not None else [signal + "_dc" for signal in signals]
+        columns = read_wrdata(path, [*signals, *references])
     except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.settle: error: {error}", file=sys.stderr)
         return 2
 
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    # a figure that cannot be measured is left unprinted, so that its row fails as not measured
+    printed = 0
+    for name, names in figures:
+        try:
+            value = figure_time(columns, names, arguments.ramp_end, arguments.period, arguments.tail)
+        except WaveformError as error:
+            print(f"sopxo.settle: error: no {name}: {error}", file=sys.stderr)
+            continue
+        print(f"{name} = {1e6 * value:.6g}")
+        printed += 1
+    return 0 if printed else 2
 
 
 if __name__ == "__main__":

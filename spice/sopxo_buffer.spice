@@ -27,7 +27,8 @@ xlbn in inb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xlbp in inb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as xlap
 
 * duty pump
-* the source is always on and the sink, twice as strong, is on while in is high, so ctrl only rests at 50 % duty
+* the source is always on and the sink, twice as strong, is on while inb is low. ctrl rests where the
+* charge balances at the sink gates, which is not exactly clk's duty: the skew left by the aligner is outside the loop.
 xmf pref nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA reference
 xmr pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pref near ctrl so the mirrors see similar v_ds
 xmu ctrl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2x trims the switching offset at tt

@@ -147,7 +147,15 @@ def test_cli_unsettled_signal(tmp_path, capsys):
     stuck = piecewise(0.9, [(0, -1.0), (60e-6, -0.15)])
     path = write_startup(tmp_path / "startup.dat", bin=(stuck, 0.9))
     status, out, err = run([path, *FIGURES], capsys)
-    assert status == 2 and out == "" and "bin: not settled" in err
+    assert status == 0 and out.startswith("amp_settle_us = ") and "buffer_settle_us" not in out
+    assert "no buffer_settle_us: bin: not settled" in err
+
+
+def test_cli_nothing_settled(tmp_path, capsys):
+    stuck = piecewise(0.9, [(0, -1.0), (60e-6, -0.15)])
+    path = write_startup(tmp_path / "startup.dat", xi=(stuck, 0.9), bin=(stuck, 0.9))
+    status, out, err = run([path, *FIGURES], capsys)
+    assert status == 2 and out == "" and "no amp_settle_us: xi: not settled" in err
 
 
 def test_cli_missing_file(tmp_path, capsys):
@@ -197,3 +205,68 @@ def test_module_entry_point(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sopxo.settle", str(path), *FIGURES], cwd=root,
                           capture_output=True, text=True)
     assert done.returncode == 0 and done.stdout.startswith("amp_settle_us = 4.60")
+
+
+# oscillating signals: mean over a cycle, judged against the mean at the end of the record
+
+PERIOD = 25.641e-9
+FINE = np.linspace(0, 30e-6, 300001)
+
+
+def riding_sine(dc, tau, amplitude):
+    """First-order rise of the mean after the ramp, with a sine of the crystal's period on top."""
+    return dc * (1 - np.exp(-np.clip(FINE - RAMP_END, 0, None) / tau)) + amplitude * np.sin(2 * np.pi * FINE / PERIOD)
+
+
+@pytest.mark.parametrize("dc, tau, amplitude", [(0.3, 2e-6, 0.15), (0.6, 0.5e-6, 0.3)])
+def test_cycle_mean_settling(dc, tau, amplitude):
+    data = {"time": FINE, "xi": riding_sine(dc, tau, amplitude)}
+    # the trailing mean lags the rise by about half a period
+    expected = tau * math.log(10) + PERIOD / 2
+    assert settle.figure_time(data, ["xi"], RAMP_END, PERIOD, 2e-6) == pytest.approx(expected, abs=0.1 * PERIOD)
+
+
+def test_reference_is_the_final_mean_not_the_operating_point():
+    # mean settles to 0.33 V although the operating point said 0.30 V: 0.33 is the reference
+    wave = 0.33 * (1 - np.exp(-np.clip(FINE - RAMP_END, 0, None) / 1e-6)) + 0.1 * np.sin(2 * np.pi * FINE / PERIOD)
+    data = {"time": FINE, "binp": wave, "binp_dc": np.full_like(FINE, 0.30)}
+    assert settle.figure_time(data, ["binp"], RAMP_END, PERIOD, 2e-6) == pytest.approx(
+        1e-6 * math.log(10) + PERIOD / 2, abs=0.1 * PERIOD)
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_cycle_mean_figure_is_latest_signal(first, second):
+    data = {"time": FINE, "xi": riding_sine(0.3, first, 0.1), "ng": riding_sine(0.6, second, 0.1)}
+    # the slower signal is still 0.1 % short of its final value in the tail, which moves the band by 50 ns
+    assert settle.figure_time(data, ["xi", "ng"], RAMP_END, PERIOD, 2e-6) == pytest.approx(
+        3e-6 * math.log(10), abs=0.1e-6)
+
+
+def test_final_mean_of_a_sine_is_its_offset():
+    assert settle.final_mean(FINE, riding_sine(0.3, 1e-6, 0.2), 2e-6) == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("period, tail, message", [
+    (0.0, 2e-6, "not positive"),
+    (20e-6, 2e-6, "shorter than two periods"),
+    (PERIOD, 40e-6, "not inside the record"),
+])
+def test_cycle_mean_rejects(period, tail, message):
+    data = {"time": FINE, "xi": riding_sine(0.3, 1e-6, 0.1)}
+    with pytest.raises(WaveformError, match=message):
+        settle.figure_time(data, ["xi"], RAMP_END, period, tail)
+
+
+def test_cli_period_needs_tail(tmp_path, capsys):
+    path = write_startup(tmp_path / "startup.dat")
+    status, out, err = run([path, *FIGURES, "--period", "25e-9"], capsys)
+    assert status == 2 and out == "" and "go together" in err
+
+
+def test_cli_period_reads_no_dc_columns(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, {"time": FINE, "xi": riding_sine(0.3, 2e-6, 0.15)})
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi",
+                            "--period", str(PERIOD), "--tail", "2e-6"], capsys)
+    assert status == 0 and err == ""
+    assert float(out.split(" = ")[1]) == pytest.approx(2 * math.log(10) + PERIOD / 2 * 1e6, abs=0.003)
