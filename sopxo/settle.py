@@ -74,7 +74,7 @@ def figure_time(columns, signals, ramp_end, period=None, tail=None):
 
     Without a period, each signal is judged against its own _dc column (the operating point). With a
     period and a tail, as on an oscillating circuit, each signal's mean over one period is judged
-    against its mean over the last tail of the record.
+    against its mean over the last tail of the record, and must stay in the band for at least the tail.
     """
     times = []
     for signal in signals:
@@ -85,7 +85,12 @@ def figure_time(columns, signals, ramp_end, period=None, tail=None):
             else:
                 dc = final_mean(columns["time"], columns[signal], tail)
                 mean_time, mean = cycle_mean(columns["time"], columns[signal], period)
-                times.append(settling_time(mean_time, mean, dc, ramp_end))
+                settled = settling_time(mean_time, mean, dc, ramp_end)
+                # a mean that wanders in and out of the band has no bias to settle to
+                if ramp_end + settled > columns["time"][-1] - tail:
+                    raise WaveformError(f"not settled, in the band only for the last "
+                                        f"{1e6 * (columns['time'][-1] - ramp_end - settled):.3g} us, less than the tail")
+                times.append(settled)
         except WaveformError as error:
             raise WaveformError(f"{signal}: {error}") from None
     return max(times)

@@ -242,6 +242,14 @@ def test_cycle_mean_figure_is_latest_signal(first, second):
         3e-6 * math.log(10), abs=0.1e-6)
 
 
+def test_mean_that_enters_the_band_inside_the_tail_is_not_settled():
+    # a slow relaxation of +-12 % about the mean, whose last entry into the band falls in the last 2 us
+    wave = 0.33 + 0.04 * np.sin(2 * np.pi * (FINE - FINE[-1]) / 3.3e-6)
+    data = {"time": FINE, "binp": wave}
+    with pytest.raises(WaveformError, match="binp: not settled, in the band only for the last"):
+        settle.figure_time(data, ["binp"], RAMP_END, PERIOD, 2e-6)
+
+
 def test_final_mean_of_a_sine_is_its_offset():
     assert settle.final_mean(FINE, riding_sine(0.3, 1e-6, 0.2), 2e-6) == pytest.approx(0.3, abs=1e-4)
 
