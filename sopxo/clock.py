@@ -156,14 +156,11 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=20, help="crystal cycles skipped before the window")
     parser.add_argument("--cycles", type=int, default=200, help="crystal cycles in the window")
     parser.add_argument("--lm", type=float, help="motional inductance [H], reports growth_ohm")
-    parser.add_argument("--log", nargs="?", const="", metavar="LOG",
-                        help="void the run if the ngspice log shows a transient operating point "
-                             "(default log $SIGNOFF_DIR/run.log)")
+    runlog.add_option(parser)
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.log is not None:
-            runlog.check(arguments.log or runlog.default_log())
+        runlog.check_option(arguments.log)
         if arguments.file:
             path = Path(arguments.file)
         elif os.environ.get("SIGNOFF_DIR"):

@@ -29,6 +29,19 @@ def default_log():
     return Path(folder) / "run.log"
 
 
+def add_option(parser):
+    """The --log option that a post step uses to void a run."""
+    parser.add_argument("--log", nargs="?", const="", metavar="LOG",
+                        help="void the run if the ngspice log shows a transient operating point "
+                             "(default log $SIGNOFF_DIR/run.log)")
+
+
+def check_option(value):
+    """Check the log named by --log, if the option was given."""
+    if value is not None:
+        check(value or default_log())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sopxo.runlog", description=__doc__)
     parser.add_argument("log", nargs="?", help="ngspice output (default $SIGNOFF_DIR/run.log)")

@@ -105,16 +105,13 @@ def main(argv=None):
                         help="figure reported as the latest settling time of its signals, in us")
     parser.add_argument("--period", type=float, help="average each signal over this period [s], with --tail")
     parser.add_argument("--tail", type=float, help="judge against the mean over this last part of the record [s]")
-    parser.add_argument("--log", nargs="?", const="", metavar="LOG",
-                        help="void the run if the ngspice log shows a transient operating point "
-                             "(default log $SIGNOFF_DIR/run.log)")
+    runlog.add_option(parser)
     arguments = parser.parse_args(argv)
 
     try:
         if (arguments.period is None) != (arguments.tail is None):
             raise WaveformError("--period and --tail go together")
-        if arguments.log is not None:
-            runlog.check(arguments.log or runlog.default_log())
+        runlog.check_option(arguments.log)
         if arguments.file:
             path = Path(arguments.file)
         elif os.environ.get("SIGNOFF_DIR"):
