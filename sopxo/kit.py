@@ -54,6 +54,8 @@ CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_buffer", "sopxo_shifter
 def bench_body(name):
     """A bench deck with the project's subcircuits written in, without its title line and .end."""
     deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    if ".include spice/sopxo.spice" not in deck:
+        raise SimulationError(f"benches/{name}.sp does not include spice/sopxo.spice")
     spice = ROOT / "spice"
     cells = "".join((spice / f"{cell}.spice").read_text() for cell in CELLS)
     deck = deck.replace(".include spice/sopxo.spice", cells + (spice / "sopxo.spice").read_text())

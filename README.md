@@ -83,7 +83,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 
 One osc run takes about 48 s of CPU at tt. `signoff sim` runs the tt-only and mismatch rows at whichever corner it is given, so the osc times at ss_cold and ff_hot are above what `signoff run` spends there.
 
-The whole of CI (.ci/run on a clean clone with an empty HOME: package installs, 121 pytest tests, and `signoff run signoff/sopxo.toml`) took 367 s of wall time, of which the spec check took 356 s. That run gave the same figures as the table above and the verdict SIGNOFF OPEN.
+The whole of CI (.ci/run on a clean clone with an empty HOME: package installs, 121 pytest tests, and `signoff run signoff/sopxo.toml`) took 510 s of wall time, of which the spec check took 499 s (commit 4e3fadb). That run gave the same figures as the table above and the verdict SIGNOFF OPEN.
 
 ## Use
 
