@@ -1,14 +1,18 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test signoff sweep amplitude crossings clean
+.PHONY: all sim check test layout signoff sweep amplitude crossings clean
 
 all: sim
 
 sim:
 	signoff sim signoff/sopxo.toml osc --corner tt
 
-check: test signoff
+check: test layout signoff
+
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
 
 test:
 	$(PYTHON) -m pytest -q tests

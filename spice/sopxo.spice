@@ -6,8 +6,8 @@ xcore XI XO XO CLK VDD VDDIO VSS sopxo_core
 .subckt sopxo_core XI XO XF CLK VDD VDDIO VSS
 xamp XI XO NG VDD VSS sopxo_amp
 xbias XI XF NG NBIAS VDDIO VSS sopxo_bias
-xcaps XI XO NG BINN BINP VSS sopxo_caps
-xbuffer BINN BINP IN INB VDD VSS NBIAS sopxo_buffer
+xcaps XI XO NG BA BB VSS sopxo_caps
+xbuffer BA BB IN INB VDD VSS NBIAS sopxo_buffer
 xshifter IN INB CLK VDDIO VSS sopxo_shifter
 
 * estimated wire loads
@@ -16,8 +16,8 @@ cwxi XI VSS 30f
 cwxo XO VSS 30f
 cwxixo XI XO 5f
 cwng NG VSS 5f
-cwbinn BINN VSS 5f
-cwbinp BINP VSS 5f
+cwba BA VSS 5f
+cwbb BB VSS 5f
 cwnbias NBIAS VSS 10f
 cwin IN VSS 5f
 cwinb INB VSS 5f

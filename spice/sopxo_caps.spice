@@ -1,10 +1,10 @@
-.subckt sopxo_caps XI XO NG BINN BINP VSS
+.subckt sopxo_caps XI XO NG BA BB VSS
 * load capacitors c1 and c2, 5 pF each
 xc1 XI VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc2 XO VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 * gate coupling, 1 pF: ten times the nmos gate, so ng follows xi within 10 %
 xcg XI NG sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-* buffer couplings, 0.5 pF each
-xccn XI BINN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccp XI BINP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* buffer couplings, 0.5 pF each, one from each pin
+xcca XI BA sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccb XO BB sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends sopxo_caps
