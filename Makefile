@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test layout signoff sweep amplitude crossings clean
+.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window clean
 
 all: sim
 
@@ -31,6 +31,12 @@ amplitude:
 
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+plain-stage:
+	$(PYTHON) scripts/plain_stage.py
+
+osc-window:
+	$(PYTHON) scripts/osc_window.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -21,9 +21,9 @@ rm m3 xo {rs}
 
 * preload of the motional current
 * the source carries ipk through lm in the operating point and opens within 1 ps, so the crystal
-* starts at that current. Running amplitude fitted from make amplitude (doc/amplitude.md),
-* by supply, rs and temperature, which tells the three corners apart.
-.func irun(v, d, r, t) = 1e-3 * (t < 13.5 ? (0.8119 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.6614 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 0.8308 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.6675 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50 + 1.2454 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.9569 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 1.2564 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.9615 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50) : (t < 48.5 ? (0.7984 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.6490 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 0.8121 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.6511 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50 + 1.2255 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.9040 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 1.2334 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.9039 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50) : (0.7921 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.6017 * (0.8 - v) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 0.7944 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.5994 * (0.8 - v) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50 + 1.1901 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (60 - r) / 50 + 0.8194 * (v - 0.6) / 0.2 * (1.98 - d) / 0.36 * (r - 10) / 50 + 1.1918 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (60 - r) / 50 + 0.8116 * (v - 0.6) / 0.2 * (d - 1.62) / 0.36 * (r - 10) / 50)))
+* starts at that current. irun is the running current by supply, rs and temperature, which tells
+* the three corners apart (doc/amplitude.md).
+.include benches/osc_preload.spice
 bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, temper)) * max(0, 1 - time / 1p)
 
 .options method=trap

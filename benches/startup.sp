@@ -19,17 +19,17 @@ rm m3 xo {rs}
 .options method=trap
 .control
 set num_threads=1
-save v(xi) v(xdut.xcore.ng) v(xdut.xcore.binn) v(xdut.xcore.binp) v(xdut.xcore.xbuffer.ctrl) v(clk) i(vmot)
+save v(xi) v(xdut.xcore.ng) v(xdut.xcore.ba) v(xdut.xcore.bb) v(clk) v(vddio) i(vmot)
 tran 2n 30u 0 2n
 let xi = v(xi)
 let ng = v(xdut.xcore.ng)
-let binn = v(xdut.xcore.binn)
-let binp = v(xdut.xcore.binp)
+let ba = v(xdut.xcore.ba)
+let bb = v(xdut.xcore.bb)
 let imot = i(vmot)
-let ctrl = v(xdut.xcore.xbuffer.ctrl)
 let clk = v(clk)
+let vddio = v(vddio)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat xi ng binn binp imot ctrl clk
+wrdata startup.dat xi ng ba bb imot clk vddio
 .endc
 .end

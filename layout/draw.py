@@ -162,6 +162,97 @@ def port(cell, name, layer, x, y):
     cell.shapes(cell.layout().layer(number, LABEL)).insert(db.Text(name, nm(x), nm(y)))
 
 
+# res_high_po of 0.35 um at the pitch and head length of the kit's own generator
+RES_WIDTH = 0.35
+RES_PITCH = 0.83
+RES_HEAD = 2.08
+
+
+def res_high_po(cell, x, y, length, segments=1, dummies=True):
+    """W 0.35 um res_high_po from (x, y) as straight segments in series, with a dummy strip at each edge."""
+    body = round(length / segments / 0.005) * 0.005
+    height = body + 2 * RES_HEAD
+    columns = segments + 2 * dummies
+    first = 1 if dummies else 0
+    right = x + (columns - 1) * RES_PITCH + RES_WIDTH
+
+    # bodies and heads
+    for column in range(columns):
+        left = x + column * RES_PITCH
+        rect(cell, "poly", left, y, left + RES_WIDTH, y + height)
+        rect(cell, "polyres", left, y + RES_HEAD, left + RES_WIDTH, y + RES_HEAD + body)
+        for bottom in (y, y + height - 2.16):
+            rect(cell, "licon", left + 0.08, bottom + 0.08, left + 0.27, bottom + 2.08)
+            rect(cell, "li", left, bottom, left + RES_WIDTH, bottom + 2.16)
+    rect(cell, "psdm", x - 0.11, y - 0.11, right + 0.11, y + height + 0.11)
+    rect(cell, "npc", x - 0.095, y - 0.095, right + 0.095, y + height + 0.095)
+    rect(cell, "rpm", x - 0.46, y - 0.2, right + 0.46, y + height + 0.2)
+
+    # series joins in li, alternately at the top and the bottom
+    for step in range(segments - 1):
+        left = x + (first + step) * RES_PITCH
+        bottom = y + height - 2.16 if step % 2 == 0 else y
+        rect(cell, "li", left, bottom, left + RES_PITCH + RES_WIDTH, bottom + 2.16)
+
+    def head(column, top):
+        left = x + column * RES_PITCH
+        bottom = y + height - 2.16 if top else y
+        cuts(cell, "mcon", left + 0.09, bottom + 0.06, left + 0.26, bottom + 2.1, 0.17, 0.19)
+        rect(cell, "met1", left + 0.05, bottom + 0.03, left + 0.3, bottom + 2.135)
+        return db.DBox(left + 0.05, bottom + 0.03, left + 0.3, bottom + 2.135)
+
+    # chain ends and dummy heads on met1
+    ends = [head(first, False), head(first + segments - 1, segments % 2 == 1)]
+    spare = [head(column, top) for column in (0, columns - 1) for top in (False, True)] if dummies else []
+    return ends, spare
+
+
+# strip pitch of a minimum-length finger, which is also the block's column grid
+PITCH = 0.44
+
+
+def gate_via(cell, row, x):
+    """Gate bar's li carried sideways to x, with a contact to met1 there."""
+    middle = (row.gates[0] + row.gates[-1]) / 2
+    rect(cell, "li", min(middle, x) - 0.085, row.gate_y - 0.085, max(middle, x) + 0.085, row.gate_y + 0.085)
+    via_stack(cell, x, row.gate_y, "li", "met1")
+
+
+def column(cell, x, bottom, top):
+    rect(cell, "met1", x - 0.115, bottom, x + 0.115, top)
+
+
+def wire(cell, layer, width, points):
+    """Straight runs through the points, each grown by half the width at its ends so that corners fill."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def split_gates(cell, x, y, width, length, sides):
+    """nfet_01v8_lvt fingers on one diffusion with each gate contacted above or below as sides gives, and a dummy at each end tied to its outer strip."""
+    pitch = length + STRIP
+    runs = []
+    start = 0
+    while start < len(sides):
+        end = start
+        while end < len(sides) and sides[end] == sides[start]:
+            end += 1
+        row = mos(cell, "nfet_01v8_lvt", x + (start + 1) * pitch, y, width, length, end - start, gate=sides[start], dummies=False)
+        runs.append((sides[start], row))
+        start = end
+
+    # dummies, pads above the row
+    for left, outer in ((x, x + STRIP / 2), (x + (len(sides) + 1) * pitch, x + STRIP / 2 + (len(sides) + 2) * pitch)):
+        dummy = mos(cell, "nfet_01v8_lvt", left, y, width, length, 1, gate="top", dummies=False)
+        middle = dummy.gates[0]
+        rect(cell, "li", min(outer, middle) - 0.085, dummy.gate_y - 0.085, max(outer, middle) + 0.085, dummy.gate_y + 0.085)
+        rect(cell, "li", outer - 0.085, y + width - 0.3, outer + 0.085, dummy.gate_y + 0.085)
+
+    strips = [x + STRIP / 2 + i * pitch for i in range(len(sides) + 3)]
+    return strips, runs
+
+
 def sopxo_amp(layout):
     cell = layout.create_cell("sopxo_amp")
     nmos_y = 1.5
@@ -209,7 +300,344 @@ def sopxo_amp(layout):
     return cell
 
 
-BLOCKS = [sopxo_amp]
+def sopxo_bias(layout):
+    cell = layout.create_cell("sopxo_bias")
+    gap = 2.2
+    feedback_x = 0.0
+    reference_x = feedback_x + 6 * RES_PITCH + RES_WIDTH + gap
+    gate_x = reference_x + 3 * RES_PITCH + RES_WIDTH + gap
+    right = gate_x + 11 * RES_PITCH + RES_WIDTH
+
+    # resistors, one array each, feedback ends well away from ng
+    # segments stay near 100 um, because every join adds a pair of heads
+    # (about 1 kohm) that LVS merges away and the extracted netlist keeps
+    (xi, xo), feedback_spare = res_high_po(cell, feedback_x, 0.0, 500.6, 5)
+    (vddio, reference_end), reference_spare = res_high_po(cell, reference_x, 0.0, 160.0, 2)
+    (gate_start, ng), gate_spare = res_high_po(cell, gate_x, 0.0, 1003.0, 10)
+    top = 2 * RES_HEAD + 1003.0 / 10
+
+    # dummy strips to vss runs beside each array, joined by a rail over the top
+    runs = [-1.35, reference_x - gap + 0.85, gate_x - gap + 0.85, right + 0.85]
+    rail = (top + 0.5, top + 1.0)
+    tap_y = (-4.95, -4.5)
+    rect(cell, "met1", runs[0], rail[0], runs[-1] + 0.5, rail[1])
+    for run in runs:
+        bottom = tap_y[0] if run in (runs[0], runs[-1]) else 0.03
+        rect(cell, "met1", run, bottom, run + 0.5, rail[1])
+    for spare in (feedback_spare, reference_spare, gate_spare):
+        for head in spare:
+            run = min(runs, key=lambda x: abs(x + 0.25 - head.center().x))
+            rect(cell, "met1", min(head.left, run), head.bottom, max(head.right, run + 0.5), head.top)
+
+    # nbias from the reference to rg and down to the diode
+    rect(cell, "met1", reference_end.left, -1.3, reference_end.right, reference_end.bottom)
+    rect(cell, "met1", gate_start.left, -1.3, gate_start.right, gate_start.bottom)
+    rect(cell, "met1", reference_end.left, -1.3, gate_start.right, -0.8)
+
+    # mirror diode, two fingers sharing the drain, dummies at both ends
+    drain_x = (reference_end.right + gate_start.left) / 2
+    strip_x = STRIP / 2 + 2 * (0.5 + STRIP)
+    diode = mos(cell, "nfet_01v8_lvt", drain_x - strip_x, -3.5, 1.0, 0.5, 2, gate="top")
+    via_stack(cell, diode.strips[2], diode.gate_y, "li", "met1")
+    rect(cell, "met1", drain_x - 0.115, diode.bottom, drain_x + 0.115, -0.8)
+
+    # sources, dummies and the substrate tie on vss
+    tap(cell, "p", diode.strips[0] - 0.5, tap_y[0], diode.strips[-1] + 0.5, tap_y[1])
+    rect(cell, "met1", runs[0], tap_y[0], runs[-1] + 0.5, tap_y[1])
+    for index in (0, 1, 3, 4):
+        x = diode.strips[index]
+        rect(cell, "met1", x - 0.115, tap_y[1] - 0.1, x + 0.115, diode.top)
+
+    # ports
+    for name, head in (("XI", xi), ("XO", xo), ("VDDIO", vddio), ("NG", ng)):
+        port(cell, name, "met1", head.center().x, head.center().y)
+    port(cell, "NBIAS", "met1", drain_x, -1.05)
+    port(cell, "VSS", "met1", runs[0] + 0.25, (tap_y[0] + tap_y[1]) / 2)
+    return cell
+
+
+def sopxo_buffer(layout):
+    cell = layout.create_cell("sopxo_buffer")
+    half = layout.create_cell("sopxo_buffer_half")
+    rows = {"aligner_p": 1.0, "load": 1.2, "bus": 3.5, "driver_p": 4.2, "pair": 8.0, "driver_n": 8.0,
+            "bias": 10.4, "aligner_n": 11.2, "vss": 12.5, "res": 14.5}
+    edge = 12.2
+    chain_x = -9.0
+    aligner_x = -11.4
+    in_track, aligner_track = -1.0, -1.8
+    crossover = 0.5
+
+    # load row: a p a a p b b p b
+    # each 10 um finger of the schematic is a pair of 5 um fingers sharing one drain, which LVS merges
+    load = mos(cell, "pfet_01v8_lvt", -span(0.35, 18) / 2, rows["load"], 5.0, 0.35, 18, gate="top")
+    for i, strip in enumerate(load.strips):
+        if i % 2 or i in (0, len(load.strips) - 1):
+            rect(cell, "met1", strip - 0.115, 0.25, strip + 0.115, load.top)
+    for strip in load.strips[4::6]:
+        rect(cell, "met1", strip - 0.115, load.top - 0.2, strip + 0.115, load.gate_y)
+        via_stack(cell, strip, load.gate_y, "li", "met1")
+
+    # input pair, a b b a, gates on ba below and bb above
+    # 1 um fingers in pairs put tail strips at both row ends, so the dummies load neither a nor b
+    pair, runs = split_gates(cell, -span(0.5, 8) / 2, rows["pair"], 1.0, 0.5, ["bottom"] * 2 + ["top"] * 4 + ["bottom"] * 2)
+    pair_top = rows["pair"] + 1.0
+    lower = [row for side, row in runs if side == "bottom"]
+    upper = [row for side, row in runs if side == "top"]
+    rect(cell, "li", lower[0].gates[0], lower[0].gate_y - 0.085, lower[-1].gates[-1], lower[0].gate_y + 0.085)
+
+    # tail and load-bias units: vss t vss pb vss t vss
+    bias = mos(cell, "nfet_01v8_lvt", -span(0.5, 6) / 2, rows["bias"], 1.0, 0.5, 6, gate="top")
+    bias_middle = (bias.bottom + bias.top) / 2
+    for index in (0, 1, 3, 5, 7, 8):
+        strip = bias.strips[index]
+        rect(cell, "met1", strip - 0.115, bias.top - 0.2, strip + 0.115, rows["vss"])
+
+    # tail bar between the rows
+    tail = (pair_top + 0.8, pair_top + 1.1)
+    rect(cell, "met1", pair[0] - 0.115, tail[0], pair[-1] + 0.115, tail[1])
+    for strip in pair[0:1] + pair[1::2] + pair[-1:]:
+        rect(cell, "met1", strip - 0.115, pair_top - 0.2, strip + 0.115, tail[1])
+    for index in (2, 6):
+        strip = bias.strips[index]
+        rect(cell, "met1", strip - 0.115, tail[0], strip + 0.115, bias.bottom + 0.2)
+
+    # pair drains on two tracks over the row, each down to its load bus at mirrored places
+    # a's track is the longer one, because a b b a puts a at both ends
+    a_track, b_track = rows["pair"] + 0.75, rows["pair"] + 0.25
+    descent = (pair[2] + pair[3]) / 2
+    for strip in (pair[2], pair[8]):
+        via_stack(cell, strip, a_track, "met1", "met2")
+    for strip in (pair[4], pair[6]):
+        via_stack(cell, strip, b_track, "met1", "met2")
+    rect(cell, "met2", pair[2] - 0.13, a_track - 0.1, pair[8] + 0.13, a_track + 0.1)
+    wire(cell, "met2", 0.2, [(pair[4], b_track), (-descent, b_track), (-descent, rows["bus"])])
+    wire(cell, "met2", 0.2, [(descent, a_track), (descent, rows["bus"])])
+
+    # pb from the bias row's middle strip to the load's middle diode, over the pair
+    via_stack(cell, 0.0, bias_middle, "met1", "met3")
+    via_stack(cell, 0.0, rows["bus"], "met1", "met3")
+    wire(cell, "met3", 0.34, [(0.0, rows["bus"]), (0.0, bias_middle)])
+
+    # a chain, drawn once and mirrored for b
+    # the aligner pmos stays one finger, because halves of 0.35 um have no model
+    aligner_p = mos(half, "pfet_01v8_lvt", chain_x - 0.64 - STRIP / 2, rows["aligner_p"], 0.7, 0.35, 1, gate="top", dummies=False)
+    driver_p = mos(half, "pfet_01v8_lvt", chain_x - span(0.35, 2) / 2, rows["driver_p"], 1.05, 0.35, 2, gate="top")
+    driver_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["driver_n"], 1.5, 0.5, 2, gate="bottom")
+    aligner_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["aligner_n"], 0.5, 0.5, 2, gate="top")
+
+    # chain sources to the rails
+    for row, index in ((driver_p, 0), (driver_p, 1), (driver_p, 3), (driver_p, 4), (aligner_p, 0)):
+        strip = row.strips[index]
+        rect(half, "met1", strip - 0.115, 0.25, strip + 0.115, row.top)
+    for index in (0, 1, 3, 4):
+        strip = driver_n.strips[index]
+        rect(half, "met1", strip - 0.115, driver_n.bottom, strip + 0.115, rows["vss"])
+
+    # output, down to its coupling track
+    rect(half, "met1", chain_x - 0.115, aligner_p.bottom, chain_x + 0.115, aligner_n.top)
+    output_y = (aligner_p.bottom + aligner_p.top) / 2
+    via_stack(half, chain_x, output_y, "met1", "met2")
+    wire(half, "met2", 0.3, [(chain_x, output_y), (chain_x, in_track), (-crossover, in_track)])
+
+    # aligner gates out to their own run and track
+    for row in (aligner_p, aligner_n):
+        rect(half, "li", aligner_x - 0.085, row.gate_y - 0.085, row.gates[0], row.gate_y + 0.085)
+        via_stack(half, aligner_x, row.gate_y, "li", "met2")
+    wire(half, "met2", 0.3, [(aligner_x, aligner_n.gate_y), (aligner_x, aligner_track), (-crossover, aligner_track)])
+
+    # load drains on a bus, out to the driver gates
+    gate_x = chain_x + 0.9
+    junction = (driver_p.gate_y + driver_n.gate_y) / 2 + 0.3
+    drains = [load.strips[2 * unit + 2] for unit in (0, 2, 3)]
+    for strip in drains:
+        via_stack(half, strip, rows["bus"], "met1", "met2")
+    wire(half, "met2", 0.26, [(drains[-1], rows["bus"]), (-7.0, rows["bus"]), (-7.0, junction), (gate_x, junction)])
+    via_stack(half, gate_x, junction, "met1", "met2")
+    for row in (driver_p, driver_n):
+        rect(half, "li", chain_x, row.gate_y - 0.085, gate_x + 0.085, row.gate_y + 0.085)
+        via_stack(half, gate_x, row.gate_y, "li", "met1")
+    rect(half, "met1", gate_x - 0.115, driver_p.gate_y, gate_x + 0.115, driver_n.gate_y)
+
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+    cell.flatten(True)
+
+    # coupling tracks swap sides at the axis, one net on met1 and the other on met3
+    via_stack(cell, -crossover, in_track, "met1", "met2")
+    via_stack(cell, crossover, aligner_track, "met1", "met2")
+    wire(cell, "met1", 0.23, [(-crossover, in_track), (0.0, in_track), (0.0, aligner_track), (crossover, aligner_track)])
+    via_stack(cell, crossover, in_track, "met2", "met3")
+    via_stack(cell, -crossover, aligner_track, "met2", "met3")
+    wire(cell, "met3", 0.49, [(crossover, in_track), (0.0, in_track), (0.0, aligner_track), (-crossover, aligner_track)])
+
+    # input resistors side by side, sharing the middle dummy strip
+    # twelve segments each, so both ends sit at the bottom and b's array is a's mirror image
+    segments = 12
+    res_x = -(2 * segments + 2) * RES_PITCH / 2 - RES_WIDTH / 2
+    (ba, nbias_a), spare_a = res_high_po(cell, res_x, rows["res"], 689.23, segments)
+    (nbias_b, bb), spare_b = res_high_po(cell, res_x + (segments + 1) * RES_PITCH, rows["res"], 689.23, segments)
+    head_y = ba.center().y
+
+    # dummy strips to vss, over the top and down both sides
+    res_top = rows["res"] + 689.23 / segments + 2 * 2.08
+    rect(cell, "met1", -edge, res_top - 1.6, edge, res_top - 0.6)
+    rect(cell, "met1", -edge, rows["vss"], -edge + 0.4, res_top - 0.6)
+    rect(cell, "met1", edge - 0.4, rows["vss"], edge, res_top - 0.6)
+    for head in spare_a + spare_b:
+        if head.bottom < head_y:
+            rect(cell, "met1", head.left, rows["vss"] + 0.25, head.right, head.top)
+
+    # nbias from the bias row's gate bar to both inner ends
+    via_stack(cell, 0.0, bias.gate_y, "li", "met2")
+    for head in (nbias_a, nbias_b):
+        via_stack(cell, head.center().x, head_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(0.0, bias.gate_y), (0.0, head_y)])
+    wire(cell, "met2", 0.32, [(nbias_a.center().x, head_y), (nbias_b.center().x, head_y)])
+
+    # ba to the lower gates and bb to the upper ones, on met3 at mirrored places
+    ba_x = lower[0].gates[0] - 0.1
+    bb_x = upper[0].gates[-1] - 0.3
+    jog = descent - 3.6
+    via_stack(cell, ba_x, lower[0].gate_y, "li", "met3")
+    via_stack(cell, bb_x, upper[0].gate_y, "li", "met3")
+    for head in (ba, bb):
+        via_stack(cell, head.center().x, head_y, "met1", "met3")
+    wire(cell, "met3", 0.34, [(ba.center().x, head_y), (jog, head_y), (jog, lower[0].gate_y), (ba_x, lower[0].gate_y)])
+    wire(cell, "met3", 0.34, [(bb.center().x, head_y), (-jog, head_y), (-jog, upper[0].gate_y), (bb_x, upper[0].gate_y)])
+
+    # rails: vdd with the well tie, vss with the one substrate tie
+    tap(cell, "n", -10.6, 0.0, 10.6, 0.29)
+    rect(cell, "met1", -10.6, 0.0, 10.6, 0.5)
+    rect(cell, "nwell", -10.78, -0.18, 10.78, load.top + 0.18)
+    tap(cell, "p", -edge, rows["vss"] + 0.1, edge, rows["vss"] + 0.39)
+    rect(cell, "met1", -edge, rows["vss"], edge, rows["vss"] + 0.5)
+
+    # ports
+    port(cell, "BA", "met1", ba.center().x, head_y)
+    port(cell, "BB", "met1", bb.center().x, head_y)
+    port(cell, "NBIAS", "met2", 0.0, rows["vss"] + 1.0)
+    port(cell, "IN", "met1", chain_x, junction)
+    port(cell, "INB", "met1", -chain_x, junction)
+    port(cell, "VDD", "met1", 0.0, 0.25)
+    port(cell, "VSS", "met1", 0.0, rows["vss"] + 0.25)
+    return cell
+
+
+def sopxo_shifter(layout):
+    cell = layout.create_cell("sopxo_shifter")
+    half = layout.create_cell("sopxo_shifter_half")
+
+    def grid(index):
+        return 1.1 + PITCH * index
+
+    # rows and routing tracks
+    nmos_top = 3.0
+    pmos_bottom = 7.0
+    rail = 8.6
+    edge = 8.2
+    track = {"O": 4.0, "OB": 4.6, "Q": 5.5, "QB": 6.1}
+    crossover = 0.5
+
+    # one half, drawn with the O side's nets and mirrored for the OB side
+    latch_p2 = mos(half, "pfet_01v8", grid(0) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
+    latch_p1 = mos(half, "pfet_01v8", grid(3) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
+    cross = mos(half, "pfet_01v8", grid(6) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
+    limiter = mos(half, "pfet_01v8", grid(9) - 0.145, pmos_bottom, 0.42, 1.0, 1, gate="bottom", dummies=False)
+    latch_n2 = mos(half, "nfet_01v8", grid(0) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
+    latch_n1 = mos(half, "nfet_01v8", grid(3) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
+    pull_down = mos(half, "nfet_01v8_lvt", grid(9) - 0.935, nmos_top - 2.0, 2.0, 0.5, 2, gate="top", dummies=False)
+
+    # gates
+    for row, x in ((latch_p2, grid(2)), (latch_n2, grid(2)), (latch_p1, grid(3)), (latch_n1, grid(3)),
+                   (cross, grid(6)), (limiter, grid(9)), (pull_down, grid(9))):
+        gate_via(half, row, x)
+    column(half, grid(2), latch_n2.gate_y, latch_p2.gate_y)
+    column(half, grid(3), latch_n1.gate_y, latch_p1.gate_y)
+    column(half, grid(6), track["OB"], cross.gate_y)
+    column(half, grid(9), pull_down.gate_y, limiter.gate_y)
+
+    # drains up and down to the tracks
+    pmos_middle = pmos_bottom + 0.42
+    column(half, grid(0), nmos_top - 0.21, pmos_middle)
+    column(half, grid(4), nmos_top - 0.21, track["QB"])
+    for x in pull_down.strips[0::2]:
+        column(half, x, nmos_top - 1.0, track["O"])
+    column(half, limiter.strips[1], track["O"], pmos_bottom + 0.21)
+
+    # series nodes between neighbouring pmos
+    rect(half, "met1", latch_p2.strips[1] - 0.115, pmos_bottom + 0.2, latch_p1.strips[0] + 0.115, pmos_bottom + 0.64)
+    rect(half, "met1", cross.strips[1] - 0.115, pmos_bottom + 0.1, limiter.strips[0] + 0.115, pmos_bottom + 0.39)
+
+    # sources to the rails
+    for x in (latch_n2.strips[1], latch_n1.strips[0], pull_down.strips[1]):
+        column(half, x, 0.25, nmos_top - 0.21)
+    for x in (latch_p1.strips[1], cross.strips[0]):
+        column(half, x, pmos_middle, rail)
+
+    # tracks on met2 with their contacts
+    ends = {"O": limiter.strips[1], "OB": grid(6), "Q": grid(2), "QB": grid(4)}
+    for name, y in track.items():
+        rect(half, "met2", crossover - 0.13, y - 0.16, ends[name] + 0.13, y + 0.16)
+    contacts = [("O", grid(3)), ("O", limiter.strips[1]), ("OB", grid(6)), ("Q", grid(2)), ("QB", grid(0)), ("QB", grid(4))]
+    contacts += [("O", x) for x in pull_down.strips[0::2]]
+    for name, x in contacts:
+        via_stack(half, x, track[name], "met1", "met2")
+
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+    cell.flatten(True)
+
+    # crossovers at the axis
+    # each pair swaps tracks on its way across, one net on met1 and the other on met3,
+    # so the two paths are mirror images of each other apart from the layer
+    for low, high in (("O", "OB"), ("Q", "QB")):
+        bottom, top = track[low], track[high]
+        via_stack(cell, crossover, bottom, "met1", "met2")
+        via_stack(cell, -crossover, top, "met1", "met2")
+        rect(cell, "met1", -0.115, bottom - 0.115, crossover, bottom + 0.115)
+        rect(cell, "met1", -0.115, bottom - 0.115, 0.115, top + 0.115)
+        rect(cell, "met1", -crossover, top - 0.115, 0.115, top + 0.115)
+        via_stack(cell, crossover, top, "met2", "met3")
+        via_stack(cell, -crossover, bottom, "met2", "met3")
+        rect(cell, "met3", -0.245, top - 0.245, crossover, top + 0.245)
+        rect(cell, "met3", -0.245, bottom - 0.245, 0.245, top + 0.245)
+        rect(cell, "met3", -crossover, bottom - 0.245, 0.245, bottom + 0.245)
+
+    # clk driver beyond the o side, gate on qb
+    # qb's run out to the driver is drawn here and not in the half, so that q carries no copy of it
+    driver_p = mos(cell, "pfet_01v8", grid(14) - 0.145, pmos_bottom, 1.0, 0.15, 1, gate="bottom", dummies=False)
+    driver_n = mos(cell, "nfet_01v8", grid(14) - 0.145, nmos_top - 0.5, 0.5, 0.15, 1, gate="top", dummies=False)
+    gate_via(cell, driver_p, grid(14))
+    gate_via(cell, driver_n, grid(14))
+    column(cell, grid(14), driver_n.gate_y, driver_p.gate_y)
+    rect(cell, "met2", grid(4), track["QB"] - 0.16, grid(14) + 0.13, track["QB"] + 0.16)
+    via_stack(cell, grid(14), track["QB"], "met1", "met2")
+    column(cell, grid(15), nmos_top - 0.25, pmos_bottom + 0.5)
+    column(cell, grid(14), 0.25, nmos_top - 0.25)
+    column(cell, grid(14), pmos_bottom + 0.5, rail)
+
+    # implants joined along each row, since the gaps between devices are under their spacing
+    rect(cell, "nsdm", -edge, nmos_top - 0.625, edge, nmos_top + 0.125)
+    rect(cell, "psdm", -edge, pmos_bottom - 0.125, edge, pmos_bottom + 1.125)
+
+    # substrate tie, well tie and rails
+    tap(cell, "p", -edge, 0.0, edge, 0.29)
+    rect(cell, "met1", -edge, 0.0, edge, 0.5)
+    tap(cell, "n", -edge, rail, edge, rail + 0.29)
+    rect(cell, "met1", -edge, rail - 0.21, edge, rail + 0.29)
+    rect(cell, "nwell", -edge - 0.18, pmos_bottom - 0.4, edge + 0.18, rail + 0.47)
+
+    # ports
+    middle = (track["OB"] + track["Q"]) / 2
+    port(cell, "IN", "met1", -grid(9), middle)
+    port(cell, "INB", "met1", grid(9), middle)
+    port(cell, "CLK", "met1", grid(15), middle)
+    port(cell, "VDDIO", "met1", 0.0, rail + 0.04)
+    port(cell, "VSS", "met1", 0.0, 0.25)
+    return cell
+
+
+BLOCKS = [sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter]
 
 
 def main(folder):

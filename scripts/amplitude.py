@@ -1,6 +1,6 @@
 """Running amplitude of the crystal: preload several motional currents, interpolate growth to zero.
 
-Writes doc/amplitude.md and the `.func irun` line of benches/osc.sp.
+Writes doc/amplitude.md and benches/osc_preload.spice, which the osc bench includes.
 Run by `make amplitude`.
 """
 import sys
@@ -52,7 +52,7 @@ def running_current(preloads, growths):
 def main():
     corner_names = list(kit.corners())
     jobs = list(product(corner_names, SUPPLIES, IO_SUPPLIES, PRELOADS))
-    with Pool(7) as pool:
+    with Pool(6) as pool:
         results = {job: (value, amplitude) for job, value, amplitude in pool.map(growth, jobs)}
 
     lines = ["# Running amplitude of the crystal", "",
@@ -81,11 +81,9 @@ def main():
     print("\n".join(lines))
     line = func_line(running, corner_names)
     print(line)
-    path = kit.ROOT / "benches" / "osc.sp"
-    text = path.read_text()
-    start = text.index(".func irun(")
-    end = text.index("\n", start)
-    path.write_text(text[:start] + line + text[end:])
+    (kit.ROOT / "benches" / "osc_preload.spice").write_text(
+        "* running motional current of the osc bench, written by scripts/amplitude.py (make amplitude); do not edit\n"
+        + line + "\n")
 
 
 def trilinear(values):

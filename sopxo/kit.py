@@ -59,6 +59,10 @@ def bench_body(name):
     spice = ROOT / "spice"
     cells = "".join((spice / f"{cell}.spice").read_text() for cell in CELLS)
     deck = deck.replace(".include spice/sopxo.spice", cells + (spice / "sopxo.spice").read_text())
+
+    # other project files are written in too, because the deck runs in a scratch folder
+    for included in re.findall(r"^\.include (benches/\S+)$", deck, re.M):
+        deck = deck.replace(f".include {included}", (ROOT / included).read_text())
     return deck.replace(".end\n", "").rstrip() + "\n"
 
 

@@ -96,6 +96,19 @@ def figure_time(columns, signals, ramp_end, period=None, tail=None):
     return max(times)
 
 
+def edges_in_tail(time, signal, supply, window):
+    """Number of full-swing transitions of signal (10 % to 90 % of supply) in the last window [s]."""
+    from sopxo.clock import clock_edges
+
+    if not 0 < window < time[-1] - time[0]:
+        raise WaveformError(f"edge window {window:g} s is not inside the record ({time[-1] - time[0]:g} s)")
+    if not supply > 0:
+        raise WaveformError(f"supply is {supply:g} V, a positive supply is needed")
+    inside = time >= time[-1] - window
+    rising, falling = clock_edges(time[inside], signal[inside], supply)
+    return rising.size + falling.size
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sopxo.settle",
                                      description="Settling times of the start-up bench.")
@@ -105,6 +118,9 @@ def main(argv=None):
                         help="figure reported as the latest settling time of its signals, in us")
     parser.add_argument("--period", type=float, help="average each signal over this period [s], with --tail")
     parser.add_argument("--tail", type=float, help="judge against the mean over this last part of the record [s]")
+    parser.add_argument("--edges", metavar="NAME=SIGNAL,SUPPLY",
+                        help="figure reported as the number of full-swing edges of SIGNAL in the edge window")
+    parser.add_argument("--edge-window", type=float, default=10e-6, help="last part of the record for --edges [s]")
     runlog.add_option(parser)
     arguments = parser.parse_args(argv)
 
@@ -121,7 +137,12 @@ def main(argv=None):
         figures = [parse_figure(text) for text in arguments.figure]
         signals = [signal for _, names in figures for signal in names]
         references = [] if arguments.period is not None else [signal + "_dc" for signal in signals]
-        columns = read_wrdata(path, [*signals, *references])
+        edges = None
+        if arguments.edges:
+            edges = parse_figure(arguments.edges)
+            if len(edges[1]) != 2:
+                raise WaveformError(f"--edges '{arguments.edges}' is not of the form name=signal,supply")
+        columns = read_wrdata(path, [*signals, *references, *(edges[1] if edges else [])])
     except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.settle: error: {error}", file=sys.stderr)
         return 2
@@ -136,6 +157,16 @@ def main(argv=None):
             continue
         print(f"{name} = {1e6 * value:.6g}")
         printed += 1
+
+    if edges:
+        name, (signal, supply) = edges
+        try:
+            count = edges_in_tail(columns["time"], columns[signal], float(np.median(columns[supply])),
+                                  arguments.edge_window)
+        except WaveformError as error:
+            print(f"sopxo.settle: error: no {name}: {error}", file=sys.stderr)
+            return 2
+        print(f"{name} = {count}")
     return 0 if printed else 2
 
 

@@ -229,8 +229,8 @@ def test_cycle_mean_settling(dc, tau, amplitude):
 def test_reference_is_the_final_mean_not_the_operating_point():
     # mean settles to 0.33 V although the operating point said 0.30 V: 0.33 is the reference
     wave = 0.33 * (1 - np.exp(-np.clip(FINE - RAMP_END, 0, None) / 1e-6)) + 0.1 * np.sin(2 * np.pi * FINE / PERIOD)
-    data = {"time": FINE, "binp": wave, "binp_dc": np.full_like(FINE, 0.30)}
-    assert settle.figure_time(data, ["binp"], RAMP_END, PERIOD, 2e-6) == pytest.approx(
+    data = {"time": FINE, "bb": wave, "bb_dc": np.full_like(FINE, 0.30)}
+    assert settle.figure_time(data, ["bb"], RAMP_END, PERIOD, 2e-6) == pytest.approx(
         1e-6 * math.log(10) + PERIOD / 2, abs=0.1 * PERIOD)
 
 
@@ -245,9 +245,9 @@ def test_cycle_mean_figure_is_latest_signal(first, second):
 def test_mean_that_enters_the_band_inside_the_tail_is_not_settled():
     # a slow relaxation of +-12 % about the mean, whose last entry into the band falls in the last 2 us
     wave = 0.33 + 0.04 * np.sin(2 * np.pi * (FINE - FINE[-1]) / 3.3e-6)
-    data = {"time": FINE, "binp": wave}
-    with pytest.raises(WaveformError, match="binp: not settled, in the band only for the last"):
-        settle.figure_time(data, ["binp"], RAMP_END, PERIOD, 2e-6)
+    data = {"time": FINE, "bb": wave}
+    with pytest.raises(WaveformError, match="bb: not settled, in the band only for the last"):
+        settle.figure_time(data, ["bb"], RAMP_END, PERIOD, 2e-6)
 
 
 def test_final_mean_of_a_sine_is_its_offset():
@@ -278,3 +278,51 @@ def test_cli_period_reads_no_dc_columns(tmp_path, capsys):
                             "--period", str(PERIOD), "--tail", "2e-6"], capsys)
     assert status == 0 and err == ""
     assert float(out.split(" = ")[1]) == pytest.approx(2 * math.log(10) + PERIOD / 2 * 1e6, abs=0.003)
+
+
+# edges of a signal that must stay still with the crystal at rest
+
+def square(edge_times, high=1.8, rise=0.2e-9):
+    """0 V to high and back at each edge time, with linear edges of rise seconds."""
+    level = np.zeros_like(FINE)
+    for index, start in enumerate(edge_times):
+        ramp = np.clip((FINE - start) / rise, 0, 1)
+        level = level + (ramp if index % 2 == 0 else -ramp)
+    return high * level
+
+
+def test_edges_in_tail_counts_both_directions():
+    clk = square([5e-6, 12e-6, 21e-6, 22e-6, 25e-6])
+    assert settle.edges_in_tail(FINE, clk, 1.8, 10e-6) == 3
+
+
+def test_still_signal_has_no_edges():
+    assert settle.edges_in_tail(FINE, np.full_like(FINE, 1.8), 1.8, 10e-6) == 0
+
+
+def test_small_ripple_is_no_edge():
+    clk = 0.9 + 0.5 * np.sin(2 * np.pi * FINE / PERIOD)
+    assert settle.edges_in_tail(FINE, clk, 1.8, 10e-6) == 0
+
+
+@pytest.mark.parametrize("window, supply, message", [(40e-6, 1.8, "not inside the record"), (10e-6, 0.0, "positive supply")])
+def test_edges_in_tail_rejects(window, supply, message):
+    with pytest.raises(WaveformError, match=message):
+        settle.edges_in_tail(FINE, square([25e-6]), supply, window)
+
+
+def test_cli_edges(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, {"time": FINE, "xi": riding_sine(0.3, 2e-6, 0.15), "clk": square([22e-6, 23e-6]),
+                        "vddio": np.full_like(FINE, 1.8)})
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi", "--period", str(PERIOD),
+                            "--tail", "2e-6", "--edges", "clk_edges_rest=clk,vddio"], capsys)
+    assert status == 0 and out.splitlines()[-1] == "clk_edges_rest = 2"
+
+
+def test_cli_edges_missing_column_fails(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, {"time": FINE, "xi": riding_sine(0.3, 2e-6, 0.15), "vddio": np.full_like(FINE, 1.8)})
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi", "--period", str(PERIOD),
+                            "--tail", "2e-6", "--edges", "clk_edges_rest=clk,vddio"], capsys)
+    assert status == 2 and "missing columns clk" in err

@@ -12,7 +12,7 @@ The first sweep stopped with "could not find a valid modelname" at W of 2000 um.
 
 ## CLK duty of the split-biased buffer
 
-The buffer holds the first stage's pMOS gate (BINP) with a charge pump. Its source is always on, and its sink of twice the reference current is switched by the buffer's own INB, so the pump output rests where the charge at the sink gates balances. The osc bench on the schematic gives 46.5 to 48.1 % at tt, but 39.96 % at ss_cold with 0.6 V core, 1.98 V I/O and R_S 60 ohm, and 38.8 % in one of the ten mismatch samples at tt. Cause: the loop balances charge at the sink gates rather than at CLK, so the skew that the IN/INB aligner leaves, about 2.8 ns at ss_cold, is outside the loop, and the pump's ratio devices of 0.42 by 0.5 um mismatch by about 9 % per sigma. Fix: not found yet. The rows clk_duty_low and clk_mc_duty_low stand in signoff/pending. Four other pumps were simulated on the osc bench (schematic) and failed as below, so the product keeps this one.
+This buffer was replaced by the differential first stage described below. The buffer held the first stage's pMOS gate (BINP) with a charge pump. Its source is always on, and its sink of twice the reference current is switched by the buffer's own INB, so the pump output rests where the charge at the sink gates balances. The osc bench on the schematic gives 46.5 to 48.1 % at tt, but 39.96 % at ss_cold with 0.6 V core, 1.98 V I/O and R_S 60 ohm, and 38.8 % in one of the ten mismatch samples at tt. Cause: the loop balances charge at the sink gates rather than at CLK, so the skew that the IN/INB aligner leaves, about 2.8 ns at ss_cold, is outside the loop, and the pump's ratio devices of 0.42 by 0.5 um mismatch by about 9 % per sigma. Fix: not found yet. The rows clk_duty_low and clk_mc_duty_low stand in signoff/pending. Four other pumps were simulated on the osc bench (schematic) and failed as below, so the product keeps this one.
 
 | Pump | Result | Cause |
 |---|---|---|
@@ -21,8 +21,27 @@ The buffer holds the first stage's pMOS gate (BINP) with a charge pump. Its sour
 | Sinks of W 2, L 4 um with pMOS of W 8, L 1 um | 32 to 46 % | charge sharing on the long sink gates, 80 mV of ripple on the pump output |
 | Wider sink-gate drivers | 45.7 % at tt, 35 % at ss_cold | faster sink edges moved the balance point further from CLK's duty |
 
-A pump that takes equal source and sink currents differentially from IN and INB, with ratio devices of 20 um^2 or more, is the next candidate.
+The pump was dropped with the buffer.
 
 ## Buffer duty loop with no crystal signal
 
-With the crystal at rest, the startup bench (schematic, tt) shows CLK toggling 73 times in the last 10 us and BINP swinging from 0.294 to 0.367 V. Cause: the pump, the inverter chain and the sink switch form a loop with an integrator and high gain, which relaxes at about 3.6 MHz when no clock holds it. Fix: not built. A preset of the pump output and a CLK gate released by an amplitude detector or an edge count are planned with the pump above. The row startup_buffer stands in signoff/pending.
+With the crystal at rest, the startup bench (schematic, tt) shows CLK toggling 73 times in the last 10 us and BINP swinging from 0.294 to 0.367 V. Cause: the pump, the inverter chain and the sink switch form a loop with an integrator and high gain, which relaxes at about 3.6 MHz when no clock holds it. Fix: the buffer that replaced it keeps no loop, and the startup bench counts no CLK edge in its last 10 us at any corner (row quiet_start).
+
+## Plain self-biased inverter as the buffer's first stage
+
+The specification's plain AC-coupled inverter, self-biased by a 1 Mohm res_high_po and fed from XI through 0.5 pF, was simulated alone with XI at its running amplitude (`make plain-stage`, schematic, 0.32 V about 0.3 V at 39 MHz through 1 kohm). At ss_cold its output swings only from 0.328 to 0.347 V and the next inverter sits at 0.566 V, so no clock passes. At tt the output swings from 0.251 to 0.475 V and the next inverter from 0.367 to 0.604 V, short of both rails. Cause: biased at its own trip point at 0.6 V, the stage idles in deep weak inversion at ss_cold, and its gain at 39 MHz is far below one. Fix: the first stage is a differential pair biased from the NBIAS mirror.
+
+## First cuts of the differential first stage
+
+Each cut was run on the osc bench (schematic) at tt, 0.6 V, 1.8 V and at ss_cold, 0.6 V, with both I/O supplies.
+
+| Cut | Result | Cause | Fix |
+|---|---|---|---|
+| pMOS loads and their diode of W 4, L 1 um | no CLK at tt or ss_cold, both pair outputs low | the diode needed 0.55 V of V_SG at tt, which left its nMOS unit in triode at 0.05 V, so the loads carried less than half the tail | loads and diode of 3 x 10 um at L 0.35 um |
+| units of W 1 um, loads of 30 um at L 0.5 um | no CLK at ss_cold, 0.6 V, 1.98 V | the pair outputs slewed at 36 mV/ns and reached only 0.5 V in half a period | units of W 2 um, loads at L 0.35 um |
+| input pair of 20 um a side | 56.5 % at tt, 55 to 61 % at ss_cold | XO is not exactly antiphase to XI, so the common mode of BA and BB slews at each crossing, and the charge it moves through the tail node (about 2.6 uA with the large pair) adds to one output's edge and takes from the other's | input pair of 4 um a side |
+| no aligner, drivers of W 2 um | no CLK at ss_cold, 0.6 V, 1.98 V, R_S 60 ohm | each set and reset of the shifter waited for the slow rising edge of the other chain, through its driver | drivers of W 3 um and the aligner |
+| no aligner, drivers of W 3 um | 60.8 to 64.9 % at ss_cold, 0.6 V, 1.98 V, R_S 60 ohm | as above, with the two slow edges differing by 2 ns | the aligner |
+| shifter pull-downs doubled to W 8 um | no CLK at ss_cold, 0.6 V, 1.98 V | the larger gates slowed IN and INB more than the pull-downs gained | pull-downs kept at W 4 um |
+
+With the aligner the first driver to move flips IN and INB together, so each CLK edge follows the falling edge of one chain's first stage. The same runs then gave 50.8 to 51.1 % at tt, 51.0 to 52.7 % at ss_cold with 1.62 V and 53.4 to 56.3 % with 1.98 V, and 48.0 to 49.1 % at ff_hot, before the running-current table was regenerated.
