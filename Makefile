@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window clean
+.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window square clean
 
 all: sim
 
@@ -37,6 +37,9 @@ plain-stage:
 
 osc-window:
 	$(PYTHON) scripts/osc_window.py
+
+square:
+	$(PYTHON) scripts/square.py
 
 clean:
 	rm -rf build .pytest_cache

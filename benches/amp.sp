@@ -5,7 +5,8 @@ xdut xi xo ng vdd 0 sopxo_amp
 
 * bias and loads as in the macro, from kit devices
 xrf xi xo 0 sky130_fd_pr__res_high_po w=0.35 l=500.6
-xrref vddio nbias 0 sky130_fd_pr__res_high_po w=0.35 l=160
+xrref vddio ncm 0 sky130_fd_pr__res_high_po w=0.35 l=146.4
+xrcm ncm nbias 0 sky130_fd_pr__res_high_po w=0.35 l=13.6
 xmd nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrg nbias ng 0 sky130_fd_pr__res_high_po w=0.35 l=1003
 xcg xi ng sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3

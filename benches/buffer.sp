@@ -1,20 +1,23 @@
 sopxo_buffer alone, fed with antiphase 39 MHz sines through its coupling capacitors
 .param tper=25.641n
 .param rsource=300
+.param phase=0
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
-xdut ba bb in inb vdd 0 nbias sopxo_buffer
+xdut ba bb in inb vdd 0 nbias ncm sopxo_buffer
 cin in 0 16f
 cinb inb 0 16f
 
-* nbias from the reference resistor and diode of sopxo_bias
-xrref vddio nbias 0 sky130_fd_pr__res_high_po w=0.35 l=160
+* nbias and ncm from the reference resistor, its tap and the diode of sopxo_bias
+xrref vddio ncm 0 sky130_fd_pr__res_high_po w=0.35 l=146.4
+xrcm ncm nbias 0 sky130_fd_pr__res_high_po w=0.35 l=13.6
 xmd nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * xi and xo, each behind its source impedance
+* phase moves xo from exact antiphase, as the crystal's series resistance does in the oscillator
 vxi xis 0 sin(0.3 0.3 {1/tper} 0 0 0)
-vxo xos 0 sin(0.3 0.3 {1/tper} 0 0 180)
+vxo xos 0 sin(0.3 0.3 {1/tper} 0 0 {180 + phase})
 rxi xis xi {rsource}
 rxo xos xo {rsource}
 cca xi ba 0.5p

@@ -312,7 +312,13 @@ def sopxo_bias(layout):
     # segments stay near 100 um, because every join adds a pair of heads
     # (about 1 kohm) that LVS merges away and the extracted netlist keeps
     (xi, xo), feedback_spare = res_high_po(cell, feedback_x, 0.0, 500.6, 5)
-    (vddio, reference_end), reference_spare = res_high_po(cell, reference_x, 0.0, 160.0, 2)
+    # the common-mode tap sits under the reference in the same columns, its top end joined to the reference on met2
+    (reference_end, tap_top), tap_spare = res_high_po(cell, reference_x, 0.0, 13.6, 1)
+    (vddio, ncm), reference_spare = res_high_po(cell, reference_x, 21.0, 146.4, 2)
+    for head in (tap_top, ncm):
+        via_stack(cell, head.center().x, head.center().y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(tap_top.center().x, tap_top.center().y), (tap_top.center().x, 19.5),
+                              (ncm.center().x, 19.5), (ncm.center().x, ncm.center().y)])
     (gate_start, ng), gate_spare = res_high_po(cell, gate_x, 0.0, 1003.0, 10)
     top = 2 * RES_HEAD + 1003.0 / 10
 
@@ -324,7 +330,7 @@ def sopxo_bias(layout):
     for run in runs:
         bottom = tap_y[0] if run in (runs[0], runs[-1]) else 0.03
         rect(cell, "met1", run, bottom, run + 0.5, rail[1])
-    for spare in (feedback_spare, reference_spare, gate_spare):
+    for spare in (feedback_spare, tap_spare, reference_spare, gate_spare):
         for head in spare:
             run = min(runs, key=lambda x: abs(x + 0.25 - head.center().x))
             rect(cell, "met1", min(head.left, run), head.bottom, max(head.right, run + 0.5), head.top)
@@ -349,7 +355,7 @@ def sopxo_bias(layout):
         rect(cell, "met1", x - 0.115, tap_y[1] - 0.1, x + 0.115, diode.top)
 
     # ports
-    for name, head in (("XI", xi), ("XO", xo), ("VDDIO", vddio), ("NG", ng)):
+    for name, head in (("XI", xi), ("XO", xo), ("VDDIO", vddio), ("NCM", ncm), ("NG", ng)):
         port(cell, name, "met1", head.center().x, head.center().y)
     port(cell, "NBIAS", "met1", drain_x, -1.05)
     port(cell, "VSS", "met1", runs[0] + 0.25, (tap_y[0] + tap_y[1]) / 2)
@@ -359,23 +365,33 @@ def sopxo_bias(layout):
 def sopxo_buffer(layout):
     cell = layout.create_cell("sopxo_buffer")
     half = layout.create_cell("sopxo_buffer_half")
-    rows = {"aligner_p": 1.0, "load": 1.2, "bus": 3.5, "driver_p": 4.2, "pair": 8.0, "driver_n": 8.0,
-            "bias": 10.4, "aligner_n": 11.2, "vss": 12.5, "res": 14.5}
-    edge = 12.2
-    chain_x = -9.0
-    aligner_x = -11.4
+    rows = {"aligner_p": 1.0, "load": 1.2, "bus_b": 2.6, "bus_a": 3.1, "driver_p": 3.2, "pb": 5.0, "pair": 8.0,
+            "bias": 10.4, "driver_n": 11.5, "aligner_n": 15.2, "vss": 16.5, "res": 18.5}
+    edge = 15.8
+    chain_x = -12.6
+    aligner_x = -15.0
+    drop_x = -10.8
     in_track, aligner_track = -1.0, -1.8
     crossover = 0.5
 
-    # load row: a p a a p b b p b
+    # load row: b a a p b b a p b a a p b b a
     # each 10 um finger of the schematic is a pair of 5 um fingers sharing one drain, which LVS merges
-    load = mos(cell, "pfet_01v8_lvt", -span(0.35, 18) / 2, rows["load"], 5.0, 0.35, 18, gate="top")
+    # the mirror swaps a and b unit for unit, and both sides have their centroid on the axis
+    units = "baapbbapbaapbba"
+    load = mos(cell, "pfet_01v8_lvt", -span(0.35, 30) / 2, rows["load"], 5.0, 0.35, 30, gate="top")
     for i, strip in enumerate(load.strips):
         if i % 2 or i in (0, len(load.strips) - 1):
             rect(cell, "met1", strip - 0.115, 0.25, strip + 0.115, load.top)
-    for strip in load.strips[4::6]:
+    drains = {side: [load.strips[2 * unit + 2] for unit, name in enumerate(units) if name == side] for side in "abp"}
+    for strip in drains["p"]:
         rect(cell, "met1", strip - 0.115, load.top - 0.2, strip + 0.115, load.gate_y)
         via_stack(cell, strip, load.gate_y, "li", "met1")
+
+    # load buses, a's from its drop beyond the row's left end and b's mirrored
+    for side, y, end in (("a", rows["bus_a"], drop_x), ("b", rows["bus_b"], -drop_x)):
+        for strip in drains[side]:
+            via_stack(cell, strip, y, "met1", "met2")
+        wire(cell, "met2", 0.26, [(min(drains[side] + [end]), y), (max(drains[side] + [end]), y)])
 
     # input pair, a b b a, gates on ba below and bb above
     # 1 um fingers in pairs put tail strips at both row ends, so the dummies load neither a nor b
@@ -385,10 +401,10 @@ def sopxo_buffer(layout):
     upper = [row for side, row in runs if side == "top"]
     rect(cell, "li", lower[0].gates[0], lower[0].gate_y - 0.085, lower[-1].gates[-1], lower[0].gate_y + 0.085)
 
-    # tail and load-bias units: vss t vss pb vss t vss
-    bias = mos(cell, "nfet_01v8_lvt", -span(0.5, 6) / 2, rows["bias"], 1.0, 0.5, 6, gate="top")
+    # tail and load-bias units: vss t vss t vss pb vss t vss t vss
+    bias = mos(cell, "nfet_01v8_lvt", -span(0.5, 10) / 2, rows["bias"], 1.0, 0.5, 10, gate="top")
     bias_middle = (bias.bottom + bias.top) / 2
-    for index in (0, 1, 3, 5, 7, 8):
+    for index in (0, 1, 3, 5, 7, 9, 11, 12):
         strip = bias.strips[index]
         rect(cell, "met1", strip - 0.115, bias.top - 0.2, strip + 0.115, rows["vss"])
 
@@ -397,12 +413,13 @@ def sopxo_buffer(layout):
     rect(cell, "met1", pair[0] - 0.115, tail[0], pair[-1] + 0.115, tail[1])
     for strip in pair[0:1] + pair[1::2] + pair[-1:]:
         rect(cell, "met1", strip - 0.115, pair_top - 0.2, strip + 0.115, tail[1])
-    for index in (2, 6):
+    for index in (2, 4, 8, 10):
         strip = bias.strips[index]
         rect(cell, "met1", strip - 0.115, tail[0], strip + 0.115, bias.bottom + 0.2)
 
-    # pair drains on two tracks over the row, each down to its load bus at mirrored places
+    # pair drains on two tracks over the row, each down on met3 to its load bus at mirrored places
     # a's track is the longer one, because a b b a puts a at both ends
+    # the buses are as far apart as the tracks, so both descents have the same length
     a_track, b_track = rows["pair"] + 0.75, rows["pair"] + 0.25
     descent = (pair[2] + pair[3]) / 2
     for strip in (pair[2], pair[8]):
@@ -410,28 +427,37 @@ def sopxo_buffer(layout):
     for strip in (pair[4], pair[6]):
         via_stack(cell, strip, b_track, "met1", "met2")
     rect(cell, "met2", pair[2] - 0.13, a_track - 0.1, pair[8] + 0.13, a_track + 0.1)
-    wire(cell, "met2", 0.2, [(pair[4], b_track), (-descent, b_track), (-descent, rows["bus"])])
-    wire(cell, "met2", 0.2, [(descent, a_track), (descent, rows["bus"])])
+    rect(cell, "met2", pair[2], a_track - 0.185, descent, a_track + 0.185)
+    wire(cell, "met2", 0.2, [(pair[4], b_track), (-descent, b_track)])
+    for x, track, bus in ((descent, a_track, rows["bus_a"]), (-descent, b_track, rows["bus_b"])):
+        via_stack(cell, x, track, "met2", "met3")
+        via_stack(cell, x, bus, "met2", "met3")
+        wire(cell, "met3", 0.34, [(x, track), (x, bus)])
 
     # pb from the bias row's middle strip to the load's middle diode, over the pair
     via_stack(cell, 0.0, bias_middle, "met1", "met3")
-    via_stack(cell, 0.0, rows["bus"], "met1", "met3")
-    wire(cell, "met3", 0.34, [(0.0, rows["bus"]), (0.0, bias_middle)])
+    via_stack(cell, 0.0, rows["pb"], "met1", "met3")
+    wire(cell, "met3", 0.34, [(0.0, rows["pb"]), (0.0, bias_middle)])
 
     # a chain, drawn once and mirrored for b
     # the aligner pmos stays one finger, because halves of 0.35 um have no model
     aligner_p = mos(half, "pfet_01v8_lvt", chain_x - 0.64 - STRIP / 2, rows["aligner_p"], 0.7, 0.35, 1, gate="top", dummies=False)
-    driver_p = mos(half, "pfet_01v8_lvt", chain_x - span(0.35, 2) / 2, rows["driver_p"], 1.05, 0.35, 2, gate="top")
-    driver_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["driver_n"], 1.5, 0.5, 2, gate="bottom")
-    aligner_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["aligner_n"], 0.5, 0.5, 2, gate="top")
+    driver_p = mos(half, "pfet_01v8_lvt", chain_x - span(0.35, 2) / 2, rows["driver_p"], 6.3, 0.35, 2, gate="top")
+    driver_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["driver_n"], 2.0, 0.5, 2, gate="bottom")
+    aligner_n = mos(half, "nfet_01v8_lvt", chain_x - span(0.5, 2) / 2, rows["aligner_n"], 0.5, 0.5, 1, gate="top")
 
     # chain sources to the rails
+    # the driver nmos's fourth strip stops short, because the aligner's outer strip above it carries the output
     for row, index in ((driver_p, 0), (driver_p, 1), (driver_p, 3), (driver_p, 4), (aligner_p, 0)):
         strip = row.strips[index]
         rect(half, "met1", strip - 0.115, 0.25, strip + 0.115, row.top)
-    for index in (0, 1, 3, 4):
+    for index in (0, 1, 4):
         strip = driver_n.strips[index]
         rect(half, "met1", strip - 0.115, driver_n.bottom, strip + 0.115, rows["vss"])
+    rect(half, "met1", driver_n.strips[3] - 0.115, driver_n.top - 0.5, driver_n.strips[4] + 0.115, driver_n.top - 0.2)
+
+    # aligner nmos dummy on the output side, tied to the output so that LVS drops it
+    rect(half, "met1", chain_x - 0.115, aligner_n.bottom, aligner_n.strips[3] + 0.115, aligner_n.top)
 
     # output, down to its coupling track
     rect(half, "met1", chain_x - 0.115, aligner_p.bottom, chain_x + 0.115, aligner_n.top)
@@ -445,13 +471,11 @@ def sopxo_buffer(layout):
         via_stack(half, aligner_x, row.gate_y, "li", "met2")
     wire(half, "met2", 0.3, [(aligner_x, aligner_n.gate_y), (aligner_x, aligner_track), (-crossover, aligner_track)])
 
-    # load drains on a bus, out to the driver gates
+    # driver gates, down to the lower bus beside the load row
+    # a's drop runs on past its own bus, so that both drops carry the same metal
     gate_x = chain_x + 0.9
     junction = (driver_p.gate_y + driver_n.gate_y) / 2 + 0.3
-    drains = [load.strips[2 * unit + 2] for unit in (0, 2, 3)]
-    for strip in drains:
-        via_stack(half, strip, rows["bus"], "met1", "met2")
-    wire(half, "met2", 0.26, [(drains[-1], rows["bus"]), (-7.0, rows["bus"]), (-7.0, junction), (gate_x, junction)])
+    wire(half, "met2", 0.26, [(gate_x, junction), (drop_x, junction), (drop_x, rows["bus_b"])])
     via_stack(half, gate_x, junction, "met1", "met2")
     for row in (driver_p, driver_n):
         rect(half, "li", chain_x, row.gate_y - 0.085, gate_x + 0.085, row.gate_y + 0.085)
@@ -474,25 +498,29 @@ def sopxo_buffer(layout):
     # twelve segments each, so both ends sit at the bottom and b's array is a's mirror image
     segments = 12
     res_x = -(2 * segments + 2) * RES_PITCH / 2 - RES_WIDTH / 2
-    (ba, nbias_a), spare_a = res_high_po(cell, res_x, rows["res"], 689.23, segments)
-    (nbias_b, bb), spare_b = res_high_po(cell, res_x + (segments + 1) * RES_PITCH, rows["res"], 689.23, segments)
-    head_y = ba.center().y
+    (ba, ncm_a), spare_a = res_high_po(cell, res_x, rows["res"], 689.23, segments)
+    (ncm_b, bb), spare_b = res_high_po(cell, res_x + (segments + 1) * RES_PITCH, rows["res"], 689.23, segments)
+    # snapped to the grid, because a via centred between grid points rounds to 0.205 um
+    head_y = nm(ba.center().y) / 1000
 
     # dummy strips to vss, over the top and down both sides
     res_top = rows["res"] + 689.23 / segments + 2 * 2.08
-    rect(cell, "met1", -edge, res_top - 1.6, edge, res_top - 0.6)
-    rect(cell, "met1", -edge, rows["vss"], -edge + 0.4, res_top - 0.6)
-    rect(cell, "met1", edge - 0.4, rows["vss"], edge, res_top - 0.6)
+    frame = -res_x + 1.235
+    rect(cell, "met1", -frame, res_top - 1.6, frame, res_top - 0.6)
+    rect(cell, "met1", -frame, rows["vss"], -frame + 0.4, res_top - 0.6)
+    rect(cell, "met1", frame - 0.4, rows["vss"], frame, res_top - 0.6)
     for head in spare_a + spare_b:
         if head.bottom < head_y:
             rect(cell, "met1", head.left, rows["vss"] + 0.25, head.right, head.top)
 
-    # nbias from the bias row's gate bar to both inner ends
-    via_stack(cell, 0.0, bias.gate_y, "li", "met2")
-    for head in (nbias_a, nbias_b):
+    # ncm across both inner ends
+    for head in (ncm_a, ncm_b):
         via_stack(cell, head.center().x, head_y, "met1", "met2")
-    wire(cell, "met2", 0.26, [(0.0, bias.gate_y), (0.0, head_y)])
-    wire(cell, "met2", 0.32, [(nbias_a.center().x, head_y), (nbias_b.center().x, head_y)])
+    wire(cell, "met2", 0.32, [(ncm_a.center().x, head_y), (ncm_b.center().x, head_y)])
+
+    # nbias from the bias row's gate bar out over the vss rail
+    via_stack(cell, 0.0, bias.gate_y, "li", "met2")
+    wire(cell, "met2", 0.26, [(0.0, bias.gate_y), (0.0, rows["vss"] + 1.2)])
 
     # ba to the lower gates and bb to the upper ones, on met3 at mirrored places
     ba_x = lower[0].gates[0] - 0.1
@@ -506,15 +534,17 @@ def sopxo_buffer(layout):
     wire(cell, "met3", 0.34, [(bb.center().x, head_y), (-jog, head_y), (-jog, upper[0].gate_y), (bb_x, upper[0].gate_y)])
 
     # rails: vdd with the well tie, vss with the one substrate tie
-    tap(cell, "n", -10.6, 0.0, 10.6, 0.29)
-    rect(cell, "met1", -10.6, 0.0, 10.6, 0.5)
-    rect(cell, "nwell", -10.78, -0.18, 10.78, load.top + 0.18)
+    rail = -chain_x + 1.6
+    tap(cell, "n", -rail, 0.0, rail, 0.29)
+    rect(cell, "met1", -rail, 0.0, rail, 0.5)
+    rect(cell, "nwell", -rail - 0.18, -0.18, rail + 0.18, load.top + 0.18)
     tap(cell, "p", -edge, rows["vss"] + 0.1, edge, rows["vss"] + 0.39)
     rect(cell, "met1", -edge, rows["vss"], edge, rows["vss"] + 0.5)
 
     # ports
     port(cell, "BA", "met1", ba.center().x, head_y)
     port(cell, "BB", "met1", bb.center().x, head_y)
+    port(cell, "NCM", "met2", 0.0, head_y)
     port(cell, "NBIAS", "met2", 0.0, rows["vss"] + 1.0)
     port(cell, "IN", "met1", chain_x, junction)
     port(cell, "INB", "met1", -chain_x, junction)

@@ -5,9 +5,9 @@ xcore XI XO XO CLK VDD VDDIO VSS sopxo_core
 * xf is the feedback resistor's xo end, a separate port only so that the stability bench can break the loop
 .subckt sopxo_core XI XO XF CLK VDD VDDIO VSS
 xamp XI XO NG VDD VSS sopxo_amp
-xbias XI XF NG NBIAS VDDIO VSS sopxo_bias
+xbias XI XF NG NBIAS NCM VDDIO VSS sopxo_bias
 xcaps XI XO NG BA BB VSS sopxo_caps
-xbuffer BA BB IN INB VDD VSS NBIAS sopxo_buffer
+xbuffer BA BB IN INB VDD VSS NBIAS NCM sopxo_buffer
 xshifter IN INB CLK VDDIO VSS sopxo_shifter
 
 * estimated wire loads

@@ -1,54 +1,66 @@
-.subckt sopxo_buffer BA BB IN INB VDD VSS NBIAS
+.subckt sopxo_buffer BA BB IN INB VDD VSS NBIAS NCM
+
+* One unit is the current of a 2 um by 0.5 um nfet_01v8_lvt at nbias, the reference current of sopxo_bias.
+* Mismatch figures are one sigma from the kit's threshold spread (13.9 mV um for pfet_01v8_lvt), in weak inversion.
 
 * input bias
-* both gates sit at nbias through matched resistors, so the signal currents cancel at nbias
+* both gates sit at ncm, 85 to 116 mV above nbias, through matched resistors, so the signal currents cancel at ncm
 * 640 kohm with the 0.5 pF couplings: 0.5 MHz corner
-xrba NBIAS BA VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
-xrbb NBIAS BB VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
+xrba NCM BA VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
+xrbb NCM BB VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
 
 * input pair, xi against xo
-* small on purpose: xo is not exactly antiphase to xi, so the common mode still slews at each crossing, and
-* the current it takes to move the tail node must stay small against the tail current.
-* 4 um by 0.5 um a side: 5.5 mV sigma of offset, 0.08 ns of high time at 0.55 V of difference swing
+* 4 um by 0.5 um a side at one unit: 5.5 mV sigma of offset, 0.08 ns of high time at the crossing slope
 xm1 A BA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 B BB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3 A BA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 B BB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, two units of the nbias mirror
+* tail, four units of the nbias mirror
+* the raised gate common mode leaves tail 0.1 V or more above vss at each crossing, so it stays saturated
+* and each first-stage falling edge is driven by the whole tail less one load, two units
 xt1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load bias, one unit into a pmos diode
-* 30 um keeps pb above 0.15 V at ss_cold, so the unit stays saturated
+* 30 um: pb sits at 0.145 V at ss_cold and 0.10 V at sf_cold with high passives, just above the unit's 0.1 V of saturation
 xu PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb3 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* loads, one unit each
-* the side that takes the whole tail falls with one unit, the other rises with one unit.
-* 30 um a side: 4.3 mV sigma, about 5 mV of equivalent input offset between the two loads
+* loads, two units each, half the tail
+* 60 um a side: 3.0 mV sigma, 10 % of the two-unit falling current, about 0.1 ns of high time at ss_cold
 xla1 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xla2 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xla3 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla4 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla5 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla6 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb1 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb2 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb3 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb4 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb5 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlb6 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * drivers
-* each drives one shifter pull-down, 16 fF with its limiter
-xdan IN A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdap IN A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xdbn INB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdbp INB B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* The rising edge of in and inb is the one that counts, and at ss_cold its pmos runs in weak inversion, where
+* 11 mV of threshold sigma is 35 % of current. 12.6 um cuts the rise to about 1 ns, which keeps that spread
+* near 0.3 ns, and lifts in and inb to the full core supply against the aligner (0.53 V with 2.1 um).
+xdan IN A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdap IN A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.35 ad=3.654 as=3.654 pd=25.78 ps=25.78
+xdbn INB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdbp INB B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.35 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * aligner
-* a third of the drivers, so the first driver to move flips both outputs. Each pair of in and inb edges then
-* follows the falling first-stage edge of one chain, and the slow rising edge of the other no longer counts.
-xlan INB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cross-coupled and far weaker than the drivers: it only finishes the fall of the output that the other
+* chain's slower rising first-stage edge would leave late, and with the crystal at rest it holds in low, inb high.
+xlan INB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlap INB IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xlbn IN INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlbn IN INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlbp IN INB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 .ends sopxo_buffer
