@@ -4,35 +4,35 @@
 * Mismatch figures are one sigma from the kit's threshold spread (13.9 mV um for pfet_01v8_lvt), in weak inversion.
 
 * input bias
-* both gates sit at ncm, 85 to 116 mV above nbias, through matched resistors, so the signal currents cancel at ncm
+* both gates sit at ncm, 90 to 125 mV above nbias, through matched resistors, so the signal currents cancel at ncm
 * 640 kohm with the 0.5 pF couplings: 0.5 MHz corner
 xrba NCM BA VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
 xrbb NCM BB VSS sky130_fd_pr__res_high_po w=0.35 l=689.23
 
 * input pair, xi against xo
-* 4 um by 0.5 um a side at one unit: 5.5 mV sigma of offset, 0.08 ns of high time at the crossing slope
+* 4 um by 0.5 um a side at two units: 5.5 mV sigma of offset, 0.08 ns of high time at the crossing slope
 xm1 A BA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 B BB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3 A BA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 B BB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail, four units of the nbias mirror
-* the raised gate common mode leaves tail 0.1 V or more above vss at each crossing, so it stays saturated
-* and each first-stage falling edge is driven by the whole tail less one load, two units
+* the raised gate common mode leaves tail 75 to 120 mV above vss at the crossings, and each first-stage
+* falling edge is driven by the whole tail less one load, two units
 xt1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load bias, one unit into a pmos diode
-* 30 um: pb sits at 0.145 V at ss_cold and 0.10 V at sf_cold with high passives, just above the unit's 0.1 V of saturation
+* 30 um: pb sits at 0.145 V at ss_cold and 0.10 V at sf_cold, where the unit is at the edge of saturation
 xu PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb3 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads, two units each, half the tail
-* 60 um a side: 3.0 mV sigma, 10 % of the two-unit falling current, about 0.1 ns of high time at ss_cold
+* 60 um a side: 3.0 mV of threshold sigma, 10 % of a load's current in weak inversion
 xla1 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xla2 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xla3 A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -48,8 +48,9 @@ xlb6 B PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58
 
 * drivers
 * The rising edge of in and inb is the one that counts, and at ss_cold its pmos runs in weak inversion, where
-* 11 mV of threshold sigma is 35 % of current. 12.6 um cuts the rise to about 1 ns, which keeps that spread
-* near 0.3 ns, and lifts in and inb to the full core supply against the aligner (0.53 V with 2.1 um).
+* threshold spread moves current by tens of percent. 12.6 um brings the high-time sigma of the chains to
+* 0.48 ns at ss_cold and 0.14 ns at tt (30 seeds), and lifts in and inb to the full core supply against the
+* aligner, where 2.1 um left them at 0.53 V at sf_cold.
 xdan IN A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdap IN A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.35 ad=3.654 as=3.654 pd=25.78 ps=25.78
 xdbn INB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

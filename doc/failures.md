@@ -45,3 +45,17 @@ Each cut was run on the osc bench (schematic) at tt, 0.6 V, 1.8 V and at ss_cold
 | shifter pull-downs doubled to W 8 um | no CLK at ss_cold, 0.6 V, 1.98 V | the larger gates slowed IN and INB more than the pull-downs gained | pull-downs kept at W 4 um |
 
 With the aligner the first driver to move flips IN and INB together, so each CLK edge follows the falling edge of one chain's first stage. The same runs then gave 50.8 to 51.1 % at tt, 51.0 to 52.7 % at ss_cold with 1.62 V and 53.4 to 56.3 % with 1.98 V, and 48.0 to 49.1 % at ff_hot, before the running-current table was regenerated.
+
+## Pair buffer with a two-unit tail and small drivers
+
+The first buffer that compared XI with XO met its rows at tt, but its review (doc/review_buffer.md) found duty falling outside 40 to 60 % in seven of nine mismatch seeds at sf_cold, 0.6 V, 1.98 V, R_S 60 ohm on the osc bench, a duty sigma of 1.6 ns at ss_cold, and 4.6 to 5.9 points of duty for 10 degrees of XO phase at ss_cold and sf_cold. Cause: the gates sat at NBIAS, so the tail sat at 52 to 73 mV and ran in triode, and each first-stage falling edge was driven by the small difference of tail and load. At ss_cold the drivers' pMOS of 2.1 um ran in weak inversion, where its threshold spread moved its rise time by about a third, and it held IN at 0.53 V against the aligner at sf_cold. Square runs of candidate sizes (the square bench's circuit at ss_cold, 0.6 V, 1.98 V, schematic, seeds 1 to 8, with candidate netlists that are not kept) then split the mismatch into its stages: the first stage gave at most 0.16 ns of high-time error, the drivers up to 1.8 ns and the shifter up to 1.4 ns.
+
+| Cut | Result | Cause | Fix |
+|---|---|---|---|
+| gates raised 0.1 V above NBIAS by an ideal source | tail at 0.11 V at rest, 10 degrees of phase still 2.2 points at ss_cold and 5.4 at sf_cold | the side that holds the tail sits in triode at the next crossing, and its share depends on the common mode | more tail and drivers that do not wait on the first stage |
+| ideal tail current source, gates as above | 2.0 points for 10 degrees at ss_cold | as above | as above |
+| driver pMOS of 4.2 um with the gates as above, with and without loads of 60 um | duty sigma 5 to 8 points at ss_cold | the driver pMOS still ran in weak inversion and set the mismatch | wider driver pMOS |
+| no aligner | 100 % duty at sf_cold, 0.6 V, 1.98 V | each set and reset waited for the other chain's slow edge | the aligner kept, at half its nMOS width |
+| driver pMOS of 8.4 um, two-unit tail | sigma 3.3 points at ss_cold | the first stage charged the larger driver gate slowly | four-unit tail with two-unit loads |
+
+The built buffer has the four-unit tail, loads of two units, drivers of 4 um nMOS and 12.6 um pMOS, and its gates at NCM, a tap 13.6 kohm up the reference resistor. doc/square.md gives its figures.

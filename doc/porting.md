@@ -25,10 +25,10 @@ Equal widths. The paper sizes the nMOS and pMOS at equal width and equal length 
 
 Plain inverter. The reproduction (doc/sweep.md, `make sweep`, schematic, tt) shows the paper's shape on SKY130. VDDmin follows a/W + b for narrow devices and c log W + d for wide ones, and R_N/R_S against supply peaks and falls as in the paper's Figure 4. At 0.6 V, however, the plain inverter idles with its nMOS about 0.2 V below threshold, and even 5 mm of gate gives under 200 ohm at tt. Its current follows the sum of both thresholds, which moves by about +0.23 V at ss_cold and -0.28 V at ff_hot, so no single width meets 180 ohm at every corner within the power budget.
 
-Split bias. The product amplifier keeps the CMOS inverter at 39 MHz but splits its DC bias. The pMOS gate is XI and the feedback resistor holds XI at the XO level, so the pMOS, the stronger device at 0.6 V, sets XO. The nMOS gate NG is coupled from XI through a 1 pF MIM capacitor and held by a 1 Mohm res_high_po at the gate voltage of a mirror whose reference current comes from VDDIO through a 240 kohm res_high_po. The mirror fixes the DC current at about 60 uA at every corner, and with most of the gain in the weakly inverted pMOS, g_m follows the current rather than the thresholds. NG can sit above the core rail if a corner needs it, because the reference runs from VDDIO.
+Split bias. The product amplifier keeps the CMOS inverter at 39 MHz but splits its DC bias. The pMOS gate is XI and the feedback resistor holds XI at the XO level, so the pMOS, the stronger device at 0.6 V, sets XO. The nMOS gate NG is coupled from XI through a 1 pF MIM capacitor and held by a 1 Mohm res_high_po at the gate voltage of a mirror whose reference current comes from VDDIO through a 160 kohm res_high_po. The mirror fixes the DC current at about 90 uA at tt (12 times the 7.5 uA reference), and with most of the gain in the weakly inverted pMOS, g_m follows the current rather than the thresholds. NG can sit above the core rail if a corner needs it, because the reference runs from VDDIO.
 
 nMOS length. The nMOS uses L 0.5 um. Its threshold is about 0.09 V below that of L 0.15 um, and it has less drain-induced barrier lowering at the 0.12 V of drain voltage left at ss_cold, so the mirror ratio holds.
 
 Width sweep. The method is applied to the pMOS width of the split-bias amplifier with the current fixed by the mirror, at all three corners (doc/sweep.md). R_N at 0.6 V rises with width at ss_cold until about 300 to 400 um and falls past 150 um at ff_hot, where the extra capacitance outweighs the extra g_m. The product takes W_p = 300 um, where the lowest R_N over the corners is within 3 % of its best (318 ohm at ss_cold, 405 ohm at tt, 415 ohm at ff_hot, in the sweep without wire loads).
 
-Operating point. The architecture first aimed at 4 to 10 mS and 150 uA. The sweep showed that at 60 uA the weakly inverted pMOS already gives R_N well above 180 ohm at every corner, so the product runs at the lower current and keeps the power margin for the running amplitude.
+Operating point. The architecture first aimed at 4 to 10 mS and 150 uA. The sweep showed that at 60 uA the weakly inverted pMOS already gives R_N well above 180 ohm at every corner, so the product runs at a lower current than planned. The reference was later cut from 240 to 160 kohm, which raised it to about 90 uA, because fast devices with high resistors at 70 C gave only 154 ohm with the smaller current.
