@@ -50,7 +50,7 @@ def split_amplifier(width):
     spice = kit.ROOT / "spice"
     return (f".include {spice}/sopxo_bias.spice\n"
             "vvddio vddio 0 {vddio}\n"
-            "xbias xi xo ng nbias vddio 0 sopxo_bias\n"
+            "xbias xi xo ng nbias ncm vddio 0 sopxo_bias\n"
             "xcg xi ng sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3\n"
             + fet("xn", "xo", "ng", "0", "nfet_01v8_lvt", 24, 0.5)
             + fet("xp", "xo", "xi", "vdd", "pfet_01v8_lvt", width, 0.35))

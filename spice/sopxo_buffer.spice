@@ -17,8 +17,8 @@ xm3 A BA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xm4 B BB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail, four units of the nbias mirror
-* the raised gate common mode leaves tail 75 to 120 mV above vss at the crossings, and each first-stage
-* falling edge is driven by the whole tail less one load, two units
+* the raised gate common mode leaves tail 75 to 120 mV above vss at the crossings, at the edge of saturation,
+* and each first-stage falling edge is driven by the whole tail less one load, two units
 xt1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,8 +57,9 @@ xdbn INB B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xdbp INB B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.35 ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * aligner
-* Cross-coupled and far weaker than the drivers: it only finishes the fall of the output that the other
-* chain's slower rising first-stage edge would leave late, and with the crystal at rest it holds in low, inb high.
+* Cross-coupled and far weaker than the drivers, it only finishes the fall of the output that the other
+* chain's slower rising first-stage edge would leave late. With the crystal at rest in and inb stay still,
+* at levels that depend on the corner, so CLK's level at rest is not defined.
 xlan INB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlap INB IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xlbn IN INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
