@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased squaring buffer, which replaced the planned replica-biased one, had its own review with short simulations of the schematic (findings 13 to 20). Finding 21 comes from the crossing runs. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Not run" marks a cover that does not exist yet, and "open" marks a case that still fails and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 onwards, doc/review_revision.md). Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
 
-Figures below come from schematic netlists. Runs named ``osc tt`` and so on are ``signoff sim signoff/sopxo.toml BENCH --corner CORNER``.
+Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs named ``osc tt`` and so on are ``signoff sim signoff/sopxo.toml BENCH --corner CORNER``, and the rows named as covers run in ``signoff run`` on the extracted netlists of the drawn blocks. ``make square`` writes doc/square.md from the square bench (sopxo_bias, sopxo_buffer and sopxo_shifter alone on ideal sines, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Figures below come from schematic netlists. Runs named ``osc tt`` and so on are 
    * - 5
      - Buffer self-biased by its own feedback resistor: stage 1 clips, so a trip point 40 to 50 mV off VDD/2 becomes 3 to 4 % of duty error.
      - medium
-     - The planned replica bias was replaced by a split-biased first stage (finding 12) whose pMOS gate is set by a duty charge pump. Findings 13 to 20 review that change.
+     - The planned replica bias was replaced by a split-biased first stage (finding 12) whose pMOS gate is set by a duty charge pump. Findings 13 to 20 review that change. Both were dropped for the pair of finding B1, which has no self-bias.
      - Rows clk_duty_low and clk_duty_high.
    * - 6
      - Buffer and shifter at ss_cold, 0.6 V core, 1.98 V I/O: short nfet_01v8_lvt is weak, so core stages are slow and the shifter's pull-downs must beat pMOS with 1.38 V of drive.
@@ -67,55 +67,145 @@ Figures below come from schematic netlists. Runs named ``osc tt`` and so on are 
    * - 11
      - growth_ohm read from the XI voltage mixes bias settling with crystal growth, and a preload that depends only on supply and crystal can exceed the real amplitude at ss_cold.
      - high
-     - growth_ohm is fitted to the envelope of the motional current, and the preload depends on corner and both supplies. The window still starts after 20 cycles, as the osc bench is defined. Bias settling inside the window was not separated out and stays open.
-     - Row sustain. Open part: pending row osc_window.
+     - growth_ohm is fitted to the envelope of the motional current, and the preload depends on corner and both supplies. The window still starts after 20 cycles. A study with settles of 20, 400 and 700 cycles (doc/osc_window.md, schematic) gives 88.5, 54.1 and 45.4 ohm at ss_cold, 0.6 V, 1.62 V, R_S 60 ohm, and 39.5, 32.8 and 29.7 ohm at ff_hot, 0.8 V, 1.98 V, R_S 10 ohm, the least margin of the row. The 20-cycle figure is therefore high by 10 to 43 ohm, from the bias still settling and the amplitude growing, but in no case does the growth change sign, so the sustain runs keep their settle.
+     - Row sustain; ``make osc-window`` (not in CI).
    * - 12
      - A plain first inverter in the squaring buffer, biased at its trip point, idles near 10 nA at ss_cold, 0.6 V and cannot swing its output across the next trip point, so CLK stops.
      - high
-     - Split-biased first stage. The nMOS gate BINN is coupled from XI and held at the mirror level NBIAS, the pMOS gate BINP is coupled separately and held by the duty pump.
+     - First stage biased from the NBIAS mirror. In the built buffer it is a differential pair whose tail is four units of the mirror (finding B1).
      - Row clk_cycles at ss_cold (osc ss_cold).
    * - 13
      - With the crystal at rest or at a few millivolts, the duty pump, the inverter chain and the sink switch form a loop that relaxes by itself. CLK carries a false clock of about 3.6 MHz (73 edges in 10 us, startup tt) and BINP swings about 11 % about its mean, for most of the millisecond of build-up.
      - high
-     - Open. A preset of the pump output and a CLK gate released by an amplitude detector or an edge count are not built.
-     - startup bench with the crystal at rest (row startup_buffer, open).
+     - Closed. The duty pump, its reference and its switch were removed with the buffer of finding B1. The buffer keeps no loop that could run by itself, and the aligner latch holds IN low and INB high with the crystal at rest.
+     - Project row quiet_start (startup bench, CLK edges in the last 10 us, every corner and crossing).
    * - 14
      - The pump balances charge at its sink gates, not at CLK. At ss_cold INB is low for 37.8 % of the period while IN is high for 48.6 %, and CLK duty falls to 39.4 to 39.6 %.
      - high
-     - Open. Sensing CLK itself was tried (doc/failures.md) and failed in other ways. A differential pump driven from IN and INB is the next candidate.
-     - Rows clk_duty_low and clk_duty_high (osc ss_cold, osc ff_hot).
+     - Closed. The duty pump, its reference and its switch were removed with the buffer of finding B1. Each CLK edge is now taken from the rising edge of IN or of INB, the same kind of edge of each chain.
+     - Rows clk_duty_low and clk_duty_high (osc, every corner).
    * - 15
      - The pump's ratio devices are 0.42 by 0.5 um in weak inversion, so mismatch moves CLK duty by several percent per sigma.
      - high
-     - Open. Larger, common-centroid ratio devices or the differential pump of finding 14.
+     - Closed. The duty pump, its reference and its switch were removed with the buffer of finding B1.
      - Rows clk_mc_duty_low and clk_mc_duty_high (osc tt, 10 samples).
    * - 16
      - stability.sp prints no buffer_pm_deg. An .ac run at the operating point sees the loop of finding 13, not the clocked loop.
      - medium
-     - Open. A transient step into BINP with the crystal running settled the pump output in about 0.4 us without visible overshoot at tt and ss_cold, which is not a phase margin.
-     - Row stability_buffer, open.
+     - Superseded by finding B5. The built buffer keeps no negative-feedback loop.
+     - Row stability_buffer, which stays in signoff/pending with that reason.
    * - 17
      - A start-up bench with a preloaded crystal would hide finding 13, and one that judges an oscillating node sample by sample against its operating point cannot settle.
      - medium
-     - The startup bench starts with the crystal at rest, saves the pump output and CLK, and judges each input by its mean over one crystal period against its mean over the last 2 us. A mean that enters the band only inside those 2 us counts as not settled.
-     - Rows startup_amp and startup_buffer; tests/test_settle.py.
+     - The startup bench starts with the crystal at rest, saves the buffer's inputs and CLK, and judges each input by its mean over one crystal period against its mean over the last 2 us. A mean that enters the band only inside those 2 us counts as not settled.
+     - Rows startup_amp, startup_buffer and quiet_start; tests/test_settle.py.
    * - 18
      - The sink switch charges its gates from NBIAS, which ripples 17 to 26 mV at 39 MHz into the gate of the pump reference and the amplifier mirror. The mean shift is 0.7 mV.
      - low
-     - None yet. A separate mirror leg for the switch is the fix when the pump is redesigned.
-     - Not run in CI.
+     - Closed. The duty pump, its reference and its switch were removed with the buffer of finding B1.
+     - Nothing left to cover.
    * - 19
      - The second coupling capacitor loads the crystal: R_N at tt is 365 ohm with both capacitors and 367 ohm with one.
      - low
-     - None needed. It is to be checked again after extraction.
-     - rn rows, which include the buffer.
+     - None needed. With the pair of finding B1, removing both 0.5 pF couplings raises R_N by 3.7 ohm at tt, 3.4 ohm at ss_cold and 2.9 ohm at ff_hot (review of finding C1's buffer, rn bench, schematic).
+     - rn rows on the extracted netlists, which include both couplings.
    * - 20
      - The pump output follows VDD less the V_SG of the wide first-stage pMOS. It falls to 0.15 V at ss_cold and rises to 0.71 V at ff_hot, 0.8 V, which leaves the sink mirror or the source near the edge of saturation.
      - low
-     - None yet. To be resized with the pump of finding 14.
-     - Not run in CI.
+     - Closed. The duty pump, its reference and its switch were removed with the buffer of finding B1.
+     - Nothing left to cover.
    * - 21
      - Fast devices with high resistors, a crossing that the specification's corners do not reach, give the least reference current. R_N at 0.6 V falls to 154 ohm at 70 C with VDDIO 1.62 V (doc/crossings.md).
      - medium
-     - Open. The specification's ff_hot corner pairs fast devices with low resistors, where R_N is 271 to 325 ohm. A reference whose current does not follow the resistor corner would close it.
-     - ``make crossings``, not run in CI.
+     - Closed. The reference resistor was cut from 240 to 160 kohm (7.5 uA at tt). Fast devices with high passives at 70 C and 1.62 V now give 301 ohm at 0.6 V and 310 ohm at 0.8 V (review of finding C1's buffer, rn bench, schematic). Power at tt stays under the plan's 90 uW.
+     - Project row crossing_rn in signoff/sopxo_crossings.toml (rn bench at ff_high_passives, 0.6 and 0.8 V).
+   * - B1
+     - XO is not an inverted copy of XI. At the running amplitude XO lags the inverse of XI by about 11 degrees with R_S 60 ohm and 2 degrees with 10 ohm, and XO clips, so separate first stages on XI and XO would carry about 3 % of duty into CLK.
+     - medium
+     - The first stage is a differential pair that compares BA (coupled from XI) with BB (coupled from XO), and each chain takes its CLK edge from the crossing of the difference. On the square bench 10 degrees of XO phase moves duty by at most 1.6 points at every corner and crossing (doc/square.md).
+     - Rows clk_duty_* and clk_typ_duty_* (osc, every corner, both crystals); row buffer_skew at -10, 0 and +10 degrees (signoff/sopxo_buffer.toml, extracted buffer).
+   * - B2
+     - A squaring bench fed by ideal antiphase sines has no phase offset and no clipping, so it judges duty and mismatch too kindly.
+     - medium
+     - The square bench carries the osc bench's amplitude and DC and a phase parameter, serves the design study only (doc/square.md), and every duty row stays on osc.
+     - Rows on osc. ``make square`` is not run in CI.
+   * - B3
+     - Delay mismatch between the two chains goes straight into the high time, and four-stage chains would differ by about 0.5 ns sigma at tt and several ns at ss_cold.
+     - high
+     - Each chain is the shared first stage and one driver into the shifter. The drivers' pMOS is 12.6 um, because at ss_cold it runs in weak inversion and set most of the spread (doc/failures.md). With 30 seeds the square bench gives 0.14 ns sigma of high time at tt and 0.48 ns at ss_cold, 0.6 V, 1.98 V (doc/square.md).
+     - Rows clk_mc_duty_low and clk_mc_duty_high (osc tt, 10 samples) and project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 0.6 V, 1.98 V, R_S 60 ohm, 10 samples).
+   * - B4
+     - The plain self-biased first stage at ss_cold, 0.6 V idles in deep weak inversion and cannot swing across the next trip point at the running input amplitude.
+     - medium
+     - The stage was simulated with XI at its running amplitude and failed (0.328 to 0.347 V at ss_cold), which doc/failures.md keeps. The first stage is biased from mirrors of NBIAS instead.
+     - ``make plain-stage`` (not in CI); rows clk_cycles at ss_cold.
+   * - B5
+     - A single series injection into a self-biased stage's feedback resistor reads the ratio of resistor to capacitance rather than the loop, so stability_buffer could print a margin that describes nothing.
+     - medium
+     - The built buffer keeps no negative-feedback loop. Its only feedback is the diode connection of xpb1 to xpb3 and the aligner latch xlan, xlap, xlbn, xlbp, while BA and BB hang on xrba and xrbb from NCM. A double injection has no loop to read.
+     - Row stability_buffer stays in signoff/pending with that reason, naming those netlist lines. Row quiet_start shows that nothing in the buffer runs by itself.
+   * - C1
+     - sf_cold, 0.6 V, 1.98 V, R_S 60 ohm with mismatch: seven of nine seeds outside 40 to 60 % (26.9 to 70.9 %), because the driver pMOS of 2.1 um held IN at 0.53 V against the aligner and the shifter needs 0.50 to 0.60 V.
+     - high
+     - Driver pMOS of 12.6 um and aligner nMOS halved to 0.5 um. IN and INB now reach 0.61 to 0.62 V at 0.6 V at every corner and crossing of the square bench (doc/square.md).
+     - Rows clk_duty_* at every corner; row crossing_quiet_start; the osc bench at sf_cold in ``make crossings`` (not in CI).
+   * - C2
+     - ss_cold, 0.6 V, 1.98 V, R_S 60 ohm with mismatch: duty sigma 1.6 ns (35.8 to 62.6 %), set by the load and driver devices, because each first-stage edge was driven by a small difference of tail and load current.
+     - high
+     - Tail of four units with loads of two units each, so each falling edge is driven by two units, and the driver pMOS of finding C1. Square bench sigma 0.48 ns at ss_cold with 30 seeds.
+     - Project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 10 samples).
+   * - C3
+     - XO 10 degrees off antiphase moved duty by 4.9 points at ss_cold and 10 points at sf_cold with high passives (square runs), because the tail in triode and the slow drivers turned the common mode of the two crossings into delay.
+     - high
+     - Gates raised to NCM, a tap on the reference resistor 90 to 125 mV above NBIAS, the larger tail and the wider drivers. The square bench now gives 0.7 to 1.6 points at ss_cold and 0.9 to 1.1 at sf_cold for 10 degrees.
+     - Row buffer_skew at -10, 0 and +10 degrees, 0.6 and 0.8 V, every corner (signoff/sopxo_buffer.toml, extracted buffer).
+   * - C4
+     - With the crystal at rest the tail sat at 52 to 73 mV, in triode, and carried only 1.2 to 1.45 times one load.
+     - medium
+     - Gates at NCM. The tail sits at 75 to 121 mV at the crossings (doc/square.md). At ss_cold with 1.62 V this is 3 U_T, short of the 30 mV margin over V_DSAT that the review asked for, so the tail carries about 95 % of its saturated current there.
+     - Duty rows at ss_cold; the square bench's tail column (not in CI).
+   * - C5
+     - The aligner held back the driver that moved first, so IN and INB ramped for 6 to 10 ns at ss_cold and sf_cold, and its small pMOS had the largest threshold sigma of the chain.
+     - medium
+     - The drivers are now six times the old pMOS width and the aligner nMOS is halved, so the aligner only finishes the edge of the slower chain. Its pMOS stays at 0.7 um. With 30 seeds the chains' sigma is within the budget of finding B3, so the aligner pMOS was not enlarged.
+     - Rows clk_mc_* and clk_mc_ss_*.
+   * - C6
+     - PB sits at 0.145 V at ss_cold and 0.105 V at sf_cold with high passives, at the edge of the load-bias unit's saturation, and the note beside it claimed more.
+     - low
+     - The note was corrected. The diode was not widened, because the loads are now twice the diode's width and a wider diode would double their area again. The tail-to-load ratio of four to two makes the edges less sensitive to this error than before.
+     - Duty rows at ss_cold and the crossings; not covered by its own figure.
+   * - C7
+     - Stale records: the crossing record still gave 154 ohm, the pending list named the duty pump, and the overview named a 240 kohm reference.
+     - low
+     - The crossing record, pending list, README and porting note were rewritten.
+     - ``make crossings`` (doc/crossings.md) and signoff/pending.
+   * - R1
+     - Below a threshold amplitude CLK stops or runs far from 50 %. On the square bench at sf_cold, 0.6 V, 1.98 V it stays high from 50 to 100 mV per pin, gives 86.9 % at 150 mV and is clean from 200 mV, while XI runs at 0.33 V there, so build-up passes through a dead band. A tail of twice one load leaves the surplus current in the side that should be off.
+     - medium
+     - Open. Loads of three units against tails of four, five or six were tried and made mismatch and phase worse (doc/failures.md). The least amplitude is recorded by the square bench's amplitude sweep and must be stated as a condition of CLK during build-up.
+     - ``make square`` (doc/square.md, amplitude sweep, not in CI).
+   * - R2
+     - The tail is still at the edge of saturation, -33 to +3 mV of V_DS over V_DSAT at rest and down to -51 mV at a crossing, so the cover asked in finding C4 fails, and a larger tap (27 of 160 kohm) broke sf_cold.
+     - low
+     - The notes on xrcm and the tail were corrected and the tap kept. The common-mode term that C4 was about is budgeted as the phase term instead.
+     - Row buffer_skew at -10, 0 and +10 degrees (extracted buffer, every corner).
+   * - R3
+     - The aligner note said that IN rests low and INB high with the crystal at rest, but the end state of the start-up run depends on the corner, so CLK's level at rest is not defined, although it stays still.
+     - low
+     - The note was corrected. CLK's level at rest is to be stated as undefined.
+     - Row quiet_start (no edge at rest). The level itself is not printed.
+   * - R4
+     - The buffer draws 17.3 uW at tt (square bench) against its 10 uW budget line, and 68.7 uW is the total on the osc bench at tt, R_S 60 ohm.
+     - low
+     - The buffer's line is exceeded by about 8 uW, taken from the margin, because the four-unit tail and the 12.6 um drivers carry its mismatch budget. The total stays under the plan's 90 uW and the specification's 180 uW.
+     - Row power (osc tt).
+   * - R5
+     - ``make sweep`` failed on the new NCM port of sopxo_bias, and the README and the crossing record still described the duty pump, 240 kohm and 154 ohm.
+     - low
+     - The sweep's call of sopxo_bias has NCM, and the README and doc/crossings.md were regenerated from the present netlists.
+     - ``make sweep`` and ``make crossings`` (not in CI).
+   * - R6
+     - The buffer keeps no negative-feedback loop, so the locked row stability_buffer can never get a figure and blocks a release.
+     - low
+     - No substitute figure is printed. The row stays in signoff/pending with the reason of finding B5, for a decision on the locked row.
+     - signoff/pending.

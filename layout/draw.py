@@ -564,7 +564,7 @@ def sopxo_shifter(layout):
     nmos_top = 3.0
     pmos_bottom = 7.0
     rail = 8.6
-    edge = 9.1
+    edge = 8.2
     track = {"O": 4.0, "OB": 4.6, "Q": 5.5, "QB": 6.1}
     crossover = 0.5
 
@@ -572,10 +572,10 @@ def sopxo_shifter(layout):
     latch_p2 = mos(half, "pfet_01v8", grid(0) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
     latch_p1 = mos(half, "pfet_01v8", grid(3) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
     cross = mos(half, "pfet_01v8", grid(6) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
-    limiter = mos(half, "pfet_01v8", grid(9) - 0.145, pmos_bottom, 0.42, 2.0, 1, gate="bottom", dummies=False)
+    limiter = mos(half, "pfet_01v8", grid(9) - 0.145, pmos_bottom, 0.42, 1.0, 1, gate="bottom", dummies=False)
     latch_n2 = mos(half, "nfet_01v8", grid(0) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
     latch_n1 = mos(half, "nfet_01v8", grid(3) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
-    pull_down = mos(half, "nfet_01v8_lvt", grid(9) - 1.725, nmos_top - 2.0, 2.0, 0.5, 4, gate="top", dummies=False)
+    pull_down = mos(half, "nfet_01v8_lvt", grid(9) - 0.935, nmos_top - 2.0, 2.0, 0.5, 2, gate="top", dummies=False)
 
     # gates
     for row, x in ((latch_p2, grid(2)), (latch_n2, grid(2)), (latch_p1, grid(3)), (latch_n1, grid(3)),
@@ -590,7 +590,7 @@ def sopxo_shifter(layout):
     pmos_middle = pmos_bottom + 0.42
     column(half, grid(0), nmos_top - 0.21, pmos_middle)
     column(half, grid(4), nmos_top - 0.21, track["QB"])
-    for x in pull_down.strips[1::2]:
+    for x in pull_down.strips[0::2]:
         column(half, x, nmos_top - 1.0, track["O"])
     column(half, limiter.strips[1], track["O"], pmos_bottom + 0.21)
 
@@ -599,7 +599,7 @@ def sopxo_shifter(layout):
     rect(half, "met1", cross.strips[1] - 0.115, pmos_bottom + 0.1, limiter.strips[0] + 0.115, pmos_bottom + 0.39)
 
     # sources to the rails
-    for x in (latch_n2.strips[1], latch_n1.strips[0], *pull_down.strips[0::2]):
+    for x in (latch_n2.strips[1], latch_n1.strips[0], pull_down.strips[1]):
         column(half, x, 0.25, nmos_top - 0.21)
     for x in (latch_p1.strips[1], cross.strips[0]):
         column(half, x, pmos_middle, rail)
@@ -609,7 +609,7 @@ def sopxo_shifter(layout):
     for name, y in track.items():
         rect(half, "met2", crossover - 0.13, y - 0.16, ends[name] + 0.13, y + 0.16)
     contacts = [("O", grid(3)), ("O", limiter.strips[1]), ("OB", grid(6)), ("Q", grid(2)), ("QB", grid(0)), ("QB", grid(4))]
-    contacts += [("O", x) for x in pull_down.strips[1::2]]
+    contacts += [("O", x) for x in pull_down.strips[0::2]]
     for name, x in contacts:
         via_stack(half, x, track[name], "met1", "met2")
 
@@ -635,16 +635,16 @@ def sopxo_shifter(layout):
 
     # clk driver beyond the o side, gate on qb
     # qb's run out to the driver is drawn here and not in the half, so that q carries no copy of it
-    driver_p = mos(cell, "pfet_01v8", grid(16) - 0.145, pmos_bottom, 1.0, 0.15, 1, gate="bottom", dummies=False)
-    driver_n = mos(cell, "nfet_01v8", grid(16) - 0.145, nmos_top - 0.5, 0.5, 0.15, 1, gate="top", dummies=False)
-    gate_via(cell, driver_p, grid(16))
-    gate_via(cell, driver_n, grid(16))
-    column(cell, grid(16), driver_n.gate_y, driver_p.gate_y)
-    rect(cell, "met2", grid(4), track["QB"] - 0.16, grid(16) + 0.13, track["QB"] + 0.16)
-    via_stack(cell, grid(16), track["QB"], "met1", "met2")
-    column(cell, grid(17), nmos_top - 0.25, pmos_bottom + 0.5)
-    column(cell, grid(16), 0.25, nmos_top - 0.25)
-    column(cell, grid(16), pmos_bottom + 0.5, rail)
+    driver_p = mos(cell, "pfet_01v8", grid(14) - 0.145, pmos_bottom, 1.0, 0.15, 1, gate="bottom", dummies=False)
+    driver_n = mos(cell, "nfet_01v8", grid(14) - 0.145, nmos_top - 0.5, 0.5, 0.15, 1, gate="top", dummies=False)
+    gate_via(cell, driver_p, grid(14))
+    gate_via(cell, driver_n, grid(14))
+    column(cell, grid(14), driver_n.gate_y, driver_p.gate_y)
+    rect(cell, "met2", grid(4), track["QB"] - 0.16, grid(14) + 0.13, track["QB"] + 0.16)
+    via_stack(cell, grid(14), track["QB"], "met1", "met2")
+    column(cell, grid(15), nmos_top - 0.25, pmos_bottom + 0.5)
+    column(cell, grid(14), 0.25, nmos_top - 0.25)
+    column(cell, grid(14), pmos_bottom + 0.5, rail)
 
     # implants joined along each row, since the gaps between devices are under their spacing
     rect(cell, "nsdm", -edge, nmos_top - 0.625, edge, nmos_top + 0.125)
@@ -661,7 +661,7 @@ def sopxo_shifter(layout):
     middle = (track["OB"] + track["Q"]) / 2
     port(cell, "IN", "met1", -grid(9), middle)
     port(cell, "INB", "met1", grid(9), middle)
-    port(cell, "CLK", "met1", grid(17), middle)
+    port(cell, "CLK", "met1", grid(15), middle)
     port(cell, "VDDIO", "met1", 0.0, rail + 0.04)
     port(cell, "VSS", "met1", 0.0, 0.25)
     return cell

@@ -19,6 +19,8 @@ CONDITIONS = [("tt", 0.6, 1.8), ("ss_cold", 0.6, 1.62), ("ss_cold", 0.6, 1.98), 
               ("ff_high_passives", 0.6, 1.62), ("ss_low_passives", 0.6, 1.98)]
 MISMATCH = [("tt", 0.6, 1.8), ("ss_cold", 0.6, 1.98)]
 SEEDS = range(1, 31)
+SMALL = [("tt", 0.6, 1.8), ("ss_cold", 0.6, 1.98), ("sf_cold", 0.6, 1.98)]
+AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 
 
 def all_corners():
@@ -29,19 +31,21 @@ def all_corners():
 
 
 def simulate(job):
-    corner_name, vdd, vddio, phase, seed = job
+    corner_name, vdd, vddio, phase, seed, amplitude = job
     header = kit.header(all_corners()[corner_name], vdd=vdd, vddio=vddio, stdcells=True)
     if seed is not None:
         header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         header = header.replace(".option seed=1", f".option seed={seed}")
     body = kit.bench_body("square").replace(".param phase=0", f".param phase={phase}")
+    body = body.replace(".param amplitude=0.3", f".param amplitude={amplitude}")
     output = kit.run("* square run\n" + header + body + ".end\n", WORKDIR)[0]
     return job, {name: kit.figure(output, name) for name in FIGURES}
 
 
 def main():
-    jobs = [(*condition, phase, None) for condition in CONDITIONS for phase in PHASES]
-    jobs += [(*condition, 0, seed) for condition in MISMATCH for seed in SEEDS]
+    jobs = [(*condition, phase, None, 0.3) for condition in CONDITIONS for phase in PHASES]
+    jobs += [(*condition, 0, seed, 0.3) for condition in MISMATCH for seed in SEEDS]
+    jobs += [(*condition, 0, None, amplitude) for condition in SMALL for amplitude in AMPLITUDES[:-1]]
     with Pool(6) as pool:
         results = dict(pool.map(simulate, jobs))
 
@@ -56,7 +60,7 @@ def main():
              "| IN high (V) | tail at the crossing (V) | buffer current (uA) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for condition in CONDITIONS:
-        row = {phase: results[(*condition, phase, None)] for phase in PHASES}
+        row = {phase: results[(*condition, phase, None, 0.3)] for phase in PHASES}
         lines.append(f"| {condition[0]} | {condition[1]:g} | {condition[2]:g} | "
                      + " | ".join(f"{row[phase]['square_duty_pct']:.2f}" for phase in PHASES)
                      + f" | {min(row[0]['in_high_v'], row[0]['inb_high_v']):.3f}"
@@ -67,10 +71,18 @@ def main():
               "| corner | VDD (V) | VDDIO (V) | lowest duty (%) | highest duty (%) | sigma (points) | sigma (ns) |",
               "|---|---|---|---|---|---|---|"]
     for condition in MISMATCH:
-        duties = [results[(*condition, 0, seed)]["square_duty_pct"] for seed in SEEDS]
+        duties = [results[(*condition, 0, seed, 0.3)]["square_duty_pct"] for seed in SEEDS]
         sigma = statistics.stdev(duties)
         lines.append(f"| {condition[0]} | {condition[1]:g} | {condition[2]:g} | {min(duties):.2f} | "
                      f"{max(duties):.2f} | {sigma:.2f} | {sigma * 0.25641:.3f} |")
+    lines += ["", "## Small amplitude", "",
+              "XO in antiphase, amplitude per pin lowered. This is the range that the crystal passes through "
+              "during build-up, and no row judges it.", "",
+              "| corner | VDD (V) | VDDIO (V) | " + " | ".join(f"duty at {a * 1e3:g} mV (%)" for a in AMPLITUDES) + " |",
+              "|---|---|---|" + "---|" * len(AMPLITUDES)]
+    for condition in SMALL:
+        duties = [results[(*condition, 0, None, amplitude)]["square_duty_pct"] for amplitude in AMPLITUDES]
+        lines.append(f"| {condition[0]} | {condition[1]:g} | {condition[2]:g} | " + " | ".join(f"{d:.1f}" for d in duties) + " |")
     (kit.ROOT / "doc" / "square.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -1,16 +1,14 @@
 .subckt sopxo_shifter IN INB CLK VDDIO VSS
 * pull-downs
-* l 0.5 sits about 0.1 V lower in threshold than l 0.15 (halo implant). At ss_cold with 0.6 V in they run in weak
-* inversion, so their threshold spread sets the contention time, and w 8 shortens that time and its spread.
-xnb OB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn O INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* l 0.5 sits about 0.1 V lower in threshold than l 0.15 (halo implant), and w 4 sinks about 6 uA at ss_cold, 0.6 V in
+xnb OB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn O INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current limiters
 * The gate is on the input of the same half. With that input high the limiter sees only vddio - vdd and stays
-* well under the pull-down current, and with it low the pull-up gets full drive. l 2 halves the contention current
-* of l 1, and the slower pull-up it leaves is in strong inversion, where its spread is small.
-xlb OB IN MOB VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl O INB MO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* well under the pull-down current (2.5 against 6 uA at ss_cold, 1.98 V), and with it low the pull-up gets full drive.
+xlb OB IN MOB VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl O INB MO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cross-coupled pair
 * twice the limiter width at minimum length, so the limiter alone sets the contention current

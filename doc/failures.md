@@ -62,10 +62,11 @@ The built buffer has the four-unit tail, loads of two units, drivers of 4 um nMO
 
 ## Duty offset and mismatch on the oscillator after the revision
 
-The revised buffer met its square-bench budget, but the osc bench at ss_cold, 0.6 V, 1.98 V, R_S 60 ohm (extracted, `signoff sim signoff/sopxo.toml osc --corner ss_cold`) gave 52.1 to 55.0 % without mismatch and 44.1 to 60.5 % over its 10 mismatch samples, which misses clk_mc_ss_duty_high. Probing the schematic osc run at the same condition showed why. BA - BB itself crosses at 50.9 %, but the common mode of BA and BB differs by 77 mV between the two crossings, against the 52 mV that 10 degrees of phase gives on sines, because XO clips. The tail falls to 0.07 V at the crossing of low common mode, B then falls 1.1 ns after its crossing against 0.3 ns for A, and the first stage alone adds 3 points. Over 10 seeds the shifter added 1.5 points of sigma, the drivers 0.8 and the first stage 0.45.
+The revised buffer met its square-bench budget, but the osc bench at ss_cold, 0.6 V, 1.98 V, R_S 60 ohm (extracted, `signoff sim signoff/sopxo.toml osc --corner ss_cold`) gave 52.1 to 55.0 % without mismatch and 44.1 to 60.5 % over its 10 mismatch samples, which misses clk_mc_ss_duty_high by 0.5 points. None of the cuts below did better on the extracted netlists, so the row stays in signoff/pending with that figure. Probing the schematic osc run at the same condition showed why. BA - BB itself crosses at 50.9 %, but the common mode of BA and BB differs by 77 mV between the two crossings, against the 52 mV that 10 degrees of phase gives on sines, because XO clips. The tail falls to 0.07 V at the crossing of low common mode, B then falls 1.1 ns after its crossing against 0.3 ns for A, and the first stage alone adds 3 points. Over 10 seeds the shifter added 1.5 points of sigma, the drivers 0.8 and the first stage 0.45.
 
 | Cut | Result (schematic osc or square bench at ss_cold, 0.6 V, 1.98 V) | Cause | Fix |
 |---|---|---|---|
 | tap raised to 20 or 27 of the 160 kohm | CLK 52.1 and 53.6 % on osc against 52.8 %, and sf_cold broke with 27 kohm | the first stage switches through the tail's triode drop, so a saturated tail does not remove the offset | tap kept at 13.6 kohm |
-| shifter pull-downs of W 8 um, limiters of L 2 um | osc sigma 1.7 points over 10 seeds against 2.2, with 50.7 % at tt | the pull-downs run in weak inversion at 0.6 V, and their contention time set the shifter's share | kept. The earlier failure of W 8 um came from drivers of W 3 um, which the 12.6 um pMOS now replace |
+| shifter pull-downs of W 8 um, limiters of L 2 um | schematic osc sigma 1.7 points over 10 seeds against 2.2, but the extracted osc at ss_cold gave 27 of 200 cycles at 0.6 V, 1.62 V, R_S 60 ohm and 43.6 to 70.2 % over the mismatch samples | the larger pull-down gates and the drawn wiring on IN and INB slow the inputs, and the longer limiter slows the pull-up at 1.62 V | reverted to W 4 um and L 1 um |
+| shifter pull-downs of W 8 um, limiters of L 1 um | extracted osc at ss_cold: 200 cycles everywhere, but 44.5 to 65.7 % over the mismatch samples, and 135 of 200 cycles in the sustain run at 0.6 V, 1.62 V, R_S 60 ohm | the larger pull-down gates slow IN and INB | reverted to W 4 um |
 | loads of three units against a tail of four, or three against five, or four against six | 0 to 100 % over seeds with 4 against 3, sigma 4.0 and 7.5 points with the others, and 44.7 to 55.0 % for 10 degrees | with both outputs high at balance, each edge waits for the difference current to exceed a load, which the common mode and the slower drive move more | tail of four against loads of two kept |
