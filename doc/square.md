@@ -25,3 +25,13 @@ Fixed ngspice seeds 1 to 30 with the kit's mismatch models (MC_MM_SWITCH = 1), X
 |---|---|---|---|---|---|---|
 | tt | 0.6 | 1.8 | 48.81 | 51.47 | 0.54 | 0.139 |
 | ss_cold | 0.6 | 1.98 | 46.09 | 55.01 | 1.86 | 0.476 |
+
+## Small amplitude
+
+XO in antiphase, amplitude per pin lowered. This is the range that the crystal passes through during build-up, and no row judges it.
+
+| corner | VDD (V) | VDDIO (V) | duty at 50 mV (%) | duty at 100 mV (%) | duty at 150 mV (%) | duty at 200 mV (%) | duty at 250 mV (%) | duty at 300 mV (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.6 | 1.8 | 50.1 | 50.1 | 50.1 | 50.1 | 50.1 | 50.1 |
+| ss_cold | 0.6 | 1.98 | 100.0 | 41.8 | 49.9 | 50.1 | 50.2 | 50.2 |
+| sf_cold | 0.6 | 1.98 | 100.0 | 100.0 | 86.9 | 49.9 | 50.0 | 50.1 |
