@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 onwards, doc/review_revision.md). Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 to R6, doc/review_revision.md). Finding L1 comes from reading the drawn blocks against the architecture's section on layout. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
 
 Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs named ``osc tt`` and so on are ``signoff sim signoff/sopxo.toml BENCH --corner CORNER``, and the rows named as covers run in ``signoff run`` on the extracted netlists of the drawn blocks. ``make square`` writes doc/square.md from the square bench (sopxo_bias, sopxo_buffer and sopxo_shifter alone on ideal sines, schematic).
 
@@ -209,3 +209,8 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - low
      - No substitute figure is printed. The row stays in signoff/pending with the reason of finding B5, for a decision on the locked row.
      - signoff/pending.
+   * - L1
+     - The mirror diode xmd is drawn in sopxo_bias with end dummies, apart from its copies (the amplifier's nMOS in sopxo_amp, the buffer's tail and load-bias units in sopxo_buffer), so a threshold gradient across the core adds to the mirror ratio. The architecture asks for the diode among its copies or in a common-centroid pair with a matched unit.
+     - medium
+     - Open. Moving the diode into the amplifier's row changes the ports of both blocks, so it waits for the drawn top level, where the blocks are placed side by side.
+     - Not covered by a figure. The mirror ratio's corner spread is inside the rn rows, but its gradient term is not simulated.
