@@ -133,7 +133,7 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - Delay mismatch between the two chains goes straight into the high time, and four-stage chains would differ by about 0.5 ns sigma at tt and several ns at ss_cold.
      - high
      - Each chain is the shared first stage and one driver into the shifter. The drivers' pMOS is 12.6 um, because at ss_cold it runs in weak inversion and set most of the spread (doc/failures.md). With 30 seeds the square bench gives 0.14 ns sigma of high time at tt and 0.48 ns at ss_cold, 0.6 V, 1.98 V (doc/square.md).
-     - Rows clk_mc_duty_low and clk_mc_duty_high (osc tt, 10 samples) and project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 0.6 V, 1.98 V, R_S 60 ohm, 10 samples).
+     - Rows clk_mc_duty_low and clk_mc_duty_high (osc tt, 10 samples, 48.9 to 53.4 % extracted) and project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 0.6 V, 1.98 V, R_S 60 ohm, 10 samples). On the extracted osc the ss_cold spread is about twice the square bench's, and clk_mc_ss_duty_high misses at 60.54 % (open, signoff/pending).
    * - B4
      - The plain self-biased first stage at ss_cold, 0.6 V idles in deep weak inversion and cannot swing across the next trip point at the running input amplitude.
      - medium
@@ -153,7 +153,7 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - ss_cold, 0.6 V, 1.98 V, R_S 60 ohm with mismatch: duty sigma 1.6 ns (35.8 to 62.6 %), set by the load and driver devices, because each first-stage edge was driven by a small difference of tail and load current.
      - high
      - Tail of four units with loads of two units each, so each falling edge is driven by two units, and the driver pMOS of finding C1. Square bench sigma 0.48 ns at ss_cold with 30 seeds.
-     - Project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 10 samples).
+     - Project rows clk_mc_ss_duty_low and clk_mc_ss_duty_high (osc ss_cold, 10 samples). The high row misses at 60.54 % on the extracted netlists (finding B3).
    * - C3
      - XO 10 degrees off antiphase moved duty by 4.9 points at ss_cold and 10 points at sf_cold with high passives (square runs), because the tail in triode and the slow drivers turned the common mode of the two crossings into delay.
      - high
