@@ -4,7 +4,6 @@ Writes doc/square.md. Run by `make square`; it is not part of CI, and the duty r
 """
 import statistics
 import sys
-import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -23,19 +22,12 @@ SMALL = [("tt", 0.6, 1.8), ("ss_cold", 0.6, 1.98), ("sf_cold", 0.6, 1.98)]
 AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 
 
-def all_corners():
-    corners = dict(kit.corners())
-    with open(kit.ROOT / "signoff" / "sopxo_crossings.toml", "rb") as handle:
-        corners.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
-    return corners
+CORNERS = {**kit.corners(), **kit.corners(kit.ROOT / "signoff" / "sopxo_crossings.toml")}
 
 
 def simulate(job):
     corner_name, vdd, vddio, phase, seed, amplitude = job
-    header = kit.header(all_corners()[corner_name], vdd=vdd, vddio=vddio, stdcells=True)
-    if seed is not None:
-        header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-        header = header.replace(".option seed=1", f".option seed={seed}")
+    header = kit.header(CORNERS[corner_name], vdd=vdd, vddio=vddio, stdcells=True, seed=seed)
     body = kit.bench_body("square").replace(".param phase=0", f".param phase={phase}")
     body = body.replace(".param amplitude=0.3", f".param amplitude={amplitude}")
     output = kit.run("* square run\n" + header + body + ".end\n", WORKDIR)[0]

@@ -23,12 +23,13 @@ def corners(limits=ROOT / "signoff" / "sopxo.limits.toml"):
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(corner, vdd=None, vddio=None, stdcells=False):
+def header(corner, vdd=None, vddio=None, stdcells=False, seed=None):
+    """Corner header; a seed switches the kit's mismatch models on with that ngspice seed."""
     process = corner["process"]
     res = {"typical": "nom", None: "nom"}.get(corner.get("res"), corner.get("res"))
     cap = {"typical": "nom", None: "nom"}.get(corner.get("cap"), corner.get("cap"))
     rescap = f"res_{corner.get('res', 'typical')}__cap_{corner.get('cap', 'typical')}"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
              f".include {COMBINED}/continuous/parameters_res_{res}.spice",
@@ -39,7 +40,7 @@ def header(corner, vdd=None, vddio=None, stdcells=False):
               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/{rescap}.spice",
               f".include {COMBINED}/rescap/{rescap}__lin.spice",
-              ".option seed=1",
+              f".option seed={1 if seed is None else seed}",
               f".temp {corner['temp']}",
               f".param vdd={corner['vdd'] if vdd is None else vdd}",
               f".param vddio={corner.get('params', {}).get('vddio', 1.8) if vddio is None else vddio}"]
