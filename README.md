@@ -111,7 +111,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 
 One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 1142 s of the CI run.
 
-The whole of CI (package installs, 128 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1477 s of wall time on the clean clone of commit 5d7c04a. The verdicts were SIGNOFF OPEN for sopxo and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. A second clean-clone run on commit a1fe0c0, which changed only documents, gave the same verdicts and figures in 1293 s.
+The whole of CI (package installs, 128 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1477 s of wall time on the clean clone of commit 5d7c04a. The verdicts were SIGNOFF OPEN for sopxo and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. A second clean-clone run on commit a1fe0c0, which changed only documents, gave the same verdicts and figures in 1293 s, and a third on 7386bc7, which changed only the study scripts' corner header, in 1295 s. That third clone sat outside the project's parent folder, so its lock check found no lock to compare and printed N/A.
 
 ## Use
 
