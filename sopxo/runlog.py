@@ -18,8 +18,12 @@ def check(path):
     text = path.read_text(errors="replace")
     if not text.strip():
         raise RunLogError(f"{path}: the simulator log is empty")
+    check_text(text, path)
+
+
+def check_text(text, where):
     if FALLBACK in text:
-        raise RunLogError(f"{path}: the operating point fell back to a transient, so the run is void")
+        raise RunLogError(f"{where}: the operating point fell back to a transient, so the run is void")
 
 
 def default_log():

@@ -1,0 +1,228 @@
+"""Small-signal model of the Pierce amplifier as built, with its start-up, amplitude and noise estimates."""
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy import optimize, special
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+F0 = 39e6
+
+
+def rn_published(gm, c1, c2, cp, f=F0):
+    """R_N of the lossless Pierce stage: the specification's formula."""
+    w = 2 * math.pi * f
+    return gm * c1 * c2 / ((gm * cp) ** 2 + w ** 2 * (c1 * c2 + cp * c2 + cp * c1) ** 2)
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """Gate and drain of a device whose source and bulk sit at AC ground.
+
+    The capacitances are positive and include overlap and junction parts. c_gd is the gate
+    charge's response to the drain and c_dg the drain charge's response to the gate, which
+    differ in a charge-based model.
+    """
+    gm: float
+    gds: float
+    c_gg: float = 0.0
+    c_gd: float = 0.0
+    c_dg: float = 0.0
+    c_dd: float = 0.0
+    id: float = 0.0
+
+    def __add__(self, other):
+        return Transistor(*(getattr(self, name) + getattr(other, name) for name in FIELDS))
+
+    def scaled(self, factor):
+        """The same device with its transconductance scaled, as by a large drive."""
+        return replace(self, gm=self.gm * factor)
+
+
+FIELDS = ("gm", "gds", "c_gg", "c_gd", "c_dg", "c_dd", "id")
+OFF = Transistor(0.0, 0.0)
+
+
+@dataclass
+class Pierce:
+    """The amplifier between XI and XO, with the nMOS gate NG coupled from XI.
+
+    c1, c2 and cp are the passive capacitances from XI and XO to ground and between them (load
+    capacitors, wiring, buffer inputs), c0 is the crystal's shunt capacitance, and the devices'
+    own capacitances stay in pmos and nmos. cg couples XI to NG, c_ng and c_ng_xo are NG's
+    passive capacitances to ground and to XO, and rg holds NG from the mirror. g1 and g2 are the
+    pins' losses to ground at the carrier, which come from the buffer inputs' bias resistors.
+    """
+    c1: float
+    c2: float
+    cp: float
+    c0: float
+    rf: float = math.inf
+    pmos: Transistor = OFF
+    nmos: Transistor = OFF
+    cg: float = 0.0
+    c_ng: float = 0.0
+    c_ng_xo: float = 0.0
+    rg: float = math.inf
+    g1: float = 0.0
+    g2: float = 0.0
+
+    def nodal(self, f=F0):
+        """Admittance matrix of XI, XO and NG."""
+        jw = 2j * math.pi * f
+        gf = 1 / self.rf
+        y = np.zeros((3, 3), complex)
+        xi, xo, ng = 0, 1, 2
+
+        # passives
+        def branch(a, b, admittance):
+            y[a, a] += admittance
+            if b is not None:
+                y[b, b] += admittance
+                y[a, b] -= admittance
+                y[b, a] -= admittance
+
+        branch(xi, None, jw * self.c1 + self.g1)
+        branch(xo, None, jw * self.c2 + self.g2)
+        branch(xi, xo, jw * (self.cp + self.c0) + gf)
+        branch(xi, ng, jw * self.cg)
+        branch(ng, None, jw * self.c_ng + 1 / self.rg)
+        branch(ng, xo, jw * self.c_ng_xo)
+
+        # devices, gate then drain
+        for device, gate in ((self.pmos, xi), (self.nmos, ng)):
+            y[gate, gate] += jw * device.c_gg
+            y[gate, xo] -= jw * device.c_gd
+            y[xo, gate] += device.gm - jw * device.c_dg
+            y[xo, xo] += device.gds + jw * device.c_dd
+        return y
+
+    def pins(self, f=F0):
+        """Two-port admittance at XI and XO, with NG eliminated."""
+        y = self.nodal(f)
+        if y[2, 2] == 0:
+            return y[:2, :2]
+        return y[:2, :2] - np.outer(y[:2, 2], y[2, :2]) / y[2, 2]
+
+    def impedance(self, f=F0):
+        """Impedance that the motional branch sees between XI and XO."""
+        (y11, y12), (y21, y22) = self.pins(f)
+        return (y11 + y12 + y21 + y22) / (y11 * y22 - y12 * y21)
+
+    def rn(self, f=F0):
+        return -self.impedance(f).real
+
+    def gate_divider(self, f=F0):
+        """NG over XI with XO held still."""
+        y = self.nodal(f)
+        return -y[2, 0] / y[2, 2] if y[2, 2] else 0.0
+
+    def xo_over_xi(self, f=F0):
+        """XO over XI with the motional current flowing between them."""
+        (y11, y12), (y21, y22) = self.pins(f)
+        return -(y11 + y21) / (y12 + y22)
+
+    def loss(self, f=F0):
+        """Series resistance that the circuit shows at the pins with its gm removed."""
+        return -replace(self, pmos=self.pmos.scaled(0), nmos=self.nmos.scaled(0)).rn(f)
+
+    def lumped(self, f=F0):
+        """The specification formula's gm, C1, C2 and C_P seen at the pins."""
+        w = 2 * math.pi * f
+        (y11, y12), (y21, y22) = self.pins(f)
+        return {"gm": (y21 - y12).real, "c1": (y11 + y12).imag / w, "c2": (y22 + y12).imag / w,
+                "cp": -y12.imag / w, "go": (y22 + y12).real}
+
+
+def compression(x):
+    """Fundamental transconductance over small-signal gm of an exponential device at a drive of
+    x = amplitude / (n U_T), with its mean current held (Vittoz)."""
+    x = np.maximum(np.asarray(x, float), 1e-9)
+    return 2 * special.i1e(x) / (x * special.i0e(x))
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def slope(device, temp_c):
+    """n of a device from its gm over Id."""
+    return device.id / (device.gm * thermal_voltage(temp_c))
+
+
+def driven(amp, amplitude, temp_c, f=F0):
+    """The amplifier with each device's gm compressed at an XI amplitude (peak volts)."""
+    ut = thermal_voltage(temp_c)
+
+    def compressed(device, drive):
+        if device.gm == 0:
+            return device
+        return device.scaled(float(compression(drive / (slope(device, temp_c) * ut))))
+
+    return replace(amp, pmos=compressed(amp.pmos, amplitude),
+                   nmos=compressed(amp.nmos, abs(amp.gate_divider(f)) * amplitude))
+
+
+def running_amplitude(amp, rs, temp_c, f=F0):
+    """XI amplitude (peak volts) at which the compressed R_N falls to R_S, or None."""
+    def excess(amplitude):
+        return driven(amp, amplitude, temp_c, f).rn(f) - rs
+
+    if excess(1e-4) <= 0:
+        return None
+    return optimize.brentq(excess, 1e-4, 10.0, xtol=1e-6)
+
+
+def running_point(amp, rs, temp_c, vdd, f=F0):
+    """XI and XO amplitudes (peak volts) of the running oscillator, or None if it cannot start.
+
+    The devices compress until R_N falls to R_S. Where that would swing XO past the rails, XO is
+    held at half the supply and XI follows from the pin ratio at the sustaining gm.
+    """
+    amplitude = running_amplitude(amp, rs, temp_c, f)
+    if amplitude is None:
+        return None
+    ratio = abs(driven(amp, amplitude, temp_c, f).xo_over_xi(f))
+    if ratio * amplitude > vdd / 2:
+        amplitude = vdd / 2 / ratio
+    return amplitude, ratio * amplitude
+
+
+def flicker_corner(frequencies, density):
+    """Offset below which a drain-noise spectrum rises above twice its white level."""
+    frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
+    white = density[-1]
+    decade = density[np.searchsorted(frequencies, frequencies[-1] / 10)]
+    if abs(decade / white - 1) > 0.2:
+        raise ValueError("the spectrum's last decade is not flat, so it has no white level to measure against")
+    above = np.nonzero(density > 2 * white)[0]
+    if len(above) == 0:
+        return 0.0
+    last = above[-1]
+    if last + 1 >= len(density):
+        raise ValueError("the spectrum has no white part to measure the flicker corner against")
+    # log-log interpolation between the two points that bracket twice the white level
+    f1, f2 = np.log(frequencies[last:last + 2])
+    d1, d2 = np.log(density[last:last + 2])
+    return float(np.exp(f1 + (np.log(2 * white) - d1) * (f2 - f1) / (d2 - d1)))
+
+
+def startup_tau(lm, rn, rs):
+    """Envelope time constant of the crystal current at start-up."""
+    return 2 * lm / (rn - rs) if rn > rs else math.inf
+
+
+def loaded_q(lm, rs, loss, f=F0):
+    return 2 * math.pi * f * lm / (rs + loss)
+
+
+def leeson(noise_density, amplitude, q_loaded, offset, f=F0, flicker_corner=0.0):
+    """Single-sideband phase noise in dBc/Hz (Leeson) from the amplifier's noise at the pin.
+
+    noise_density is in V^2/Hz at the carrier and amplitude is the carrier's peak there, so the
+    white floor is noise_density / amplitude^2.
+    """
+    floor = noise_density / amplitude ** 2
+    shaping = 1 + (f / (2 * q_loaded * offset)) ** 2
+    return 10 * math.log10(floor * shaping * (1 + flicker_corner / offset))

@@ -1,0 +1,171 @@
+"""The model against closed forms, an ideal netlist and broken inputs."""
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from sopxo import kit, model, modelbench, netlist, smallsignal
+
+CASES = kit.ROOT / "tests" / "cases"
+OMEGA = 2 * math.pi * model.F0
+
+
+def with_gds(gm, gds, c1, c2, cp):
+    """R_N of a transconductor with output conductance, from the node equations by hand."""
+    y1, y2, y3 = 1j * OMEGA * c1, 1j * OMEGA * c2 + gds, 1j * OMEGA * cp
+    return -((y1 + y2 + gm) / (y1 * y2 + y3 * (y1 + y2 + gm))).real
+
+
+SIZES = [
+    (2e-3, 1e-3, 5e-12, 5e-12, 1.2e-12, 1.5e-12),
+    (1e-3, 3e-3, 5e-12, 8e-12, 0.1e-12, 1.5e-12),
+    (1e-3, 3e-3, 8e-12, 5e-12, 0.1e-12, 1.5e-12),
+    (20e-3, 0.0, 6e-12, 4e-12, 0.4e-12, 1.5e-12),
+]
+
+
+@pytest.mark.parametrize("gm_p, gm_n, c1, c2, cp, c0", SIZES)
+def test_reduces_to_published_formula(gm_p, gm_n, c1, c2, cp, c0):
+    # with no gds, no Rf, no device capacitance and NG tied to XI by CG alone, the model is the formula
+    amp = model.Pierce(c1=c1, c2=c2, cp=cp, c0=c0, pmos=model.Transistor(gm_p, 0.0),
+                       nmos=model.Transistor(gm_n, 0.0), cg=1e-12)
+    expected = model.rn_published(gm_p + gm_n, c1, c2, cp + c0)
+    assert amp.rn() == pytest.approx(expected, rel=1e-12)
+    assert amp.gate_divider() == pytest.approx(1.0, rel=1e-15)
+
+    alone = model.Pierce(c1=c1, c2=c2, cp=cp, c0=c0, pmos=model.Transistor(gm_p + gm_n, 0.0))
+    assert alone.rn() == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("gds", [50e-6, 200e-6, 1e-3])
+def test_output_conductance_follows_node_equations(gds):
+    amp = model.Pierce(c1=5e-12, c2=7e-12, cp=0.2e-12, c0=1.5e-12, pmos=model.Transistor(2e-3, gds))
+    expected = with_gds(2e-3, gds, 5e-12, 7e-12, 1.7e-12)
+    assert amp.rn() == pytest.approx(expected, rel=1e-12)
+    doubled = replace(amp, pmos=model.Transistor(2e-3, 2 * gds))
+    assert abs(doubled.rn() - expected) > 0.02 * expected
+
+
+def test_feedback_resistor_and_divider_lower_rn():
+    amp = model.Pierce(c1=5e-12, c2=5e-12, cp=0.1e-12, c0=1.5e-12, pmos=model.Transistor(1e-3, 0.0),
+                       nmos=model.Transistor(1e-3, 0.0), cg=1e-12, c_ng=0.1e-12, rg=1e6)
+    assert abs(amp.gate_divider()) == pytest.approx(1 / 1.1, rel=2e-3)
+    assert amp.rn() < replace(amp, c_ng=0.0, rg=math.inf).rn()
+    assert replace(amp, rf=5e5).rn() < amp.rn()
+    assert replace(amp, rg=math.inf).loss() == pytest.approx(0.0, abs=1e-9)
+    assert amp.loss() > 0
+    assert replace(amp, rf=5e5).loss() > amp.loss()
+
+
+def test_lumped_quantities_are_read_back():
+    amp = model.Pierce(c1=5e-12, c2=7e-12, cp=0.2e-12, c0=1.5e-12, pmos=model.Transistor(2e-3, 1e-4))
+    lumped = amp.lumped()
+    assert lumped["gm"] == pytest.approx(2e-3)
+    assert lumped["go"] == pytest.approx(1e-4)
+    assert lumped["c1"] == pytest.approx(5e-12)
+    assert lumped["c2"] == pytest.approx(7e-12)
+    assert lumped["cp"] == pytest.approx(1.7e-12)
+
+
+def test_ideal_netlist_gives_known_answer(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.6\n.param vddio=1.8\n")
+    result = modelbench.run(header, [CASES / "ideal_gm_gds.spice"], tmp_path)
+    expected = with_gds(2e-3, 0.2e-3, 6e-12, 6e-12, 0.4e-12 + 1.5e-12)
+    assert result.figures["rn_model_ohm"] == pytest.approx(expected, rel=1e-6)
+    assert result.figures["rn_ohm"] == pytest.approx(expected, rel=1e-3)
+    assert result.figures["rn_error_pct"] < 0.1
+    assert result.amp.c1 == pytest.approx(6e-12)
+    assert result.amp.g2 == pytest.approx(0.2e-3)
+    assert result.amp.c0 == pytest.approx(1.5e-12)
+    # the output resistor's own noise, 4kT/gds, shaped by the pin network, reaches XO
+    assert 0 < result.noise_density < 4 * model.BOLTZMANN * 300.15 / 0.2e-3
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(netlist.NetlistError, match="unbalanced"):
+        netlist.parse((CASES / "garbled_gm.spice").read_text(), "garbled_gm.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.6\n.param vddio=1.8\n")
+    with pytest.raises(netlist.NetlistError, match="no such netlist"):
+        modelbench.run(header, [CASES / "nothing_here.spice"], tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no operating-point values"),
+    ("No. of Data Rows : 1\n", "no operating-point values"),
+    ("@m.xa.m1[gm] = \n", "unreadable"),
+    ("@m.xa.m1[gm] = 1.2e-3x\n", "unreadable"),
+    ("@m.xa.m1[gm] = nan\n", "unreadable"),
+    ("@m.xa.m1[gm] = 1e-3\n@m.xa.m1[gm] = 2e-3\n", "printed twice"),
+])
+def test_garbled_operating_point_fails(text, message):
+    with pytest.raises(smallsignal.OpDataError, match=message):
+        smallsignal.read_values(text)
+
+
+def test_missing_operating_point_value_fails():
+    leaves = netlist.flatten(*netlist.parse("gm xo 0 xi 0 2m\nc1 xi 0 5p\n"))
+    wanted = smallsignal.queries(leaves, smallsignal.Nodes())
+    values = smallsignal.read_values("@gm[gain] = 2e-3\n")
+    with pytest.raises(smallsignal.OpDataError, match=r"no value for @c1\[capacitance\]"):
+        smallsignal.pierce(leaves, values, wanted)
+
+
+def test_unknown_element_on_a_pin_fails():
+    leaves = netlist.flatten(*netlist.parse("d1 xi 0 dmodel\nc1 xi 0 5p\n"))
+    wanted = smallsignal.queries(leaves, smallsignal.Nodes())
+    with pytest.raises(smallsignal.OpDataError, match="no view"):
+        smallsignal.pierce(leaves, {"@c1[capacitance]": 5e-12}, wanted)
+
+
+def test_resistor_chain_is_merged():
+    text = ("r1 xi n1 100k\nr2 n1 n2 200k\nr3 n2 xo 200k\nr4 ng n3 1meg\nr5 n3 nb 1meg\n"
+            "m1 nb nb 0 0 nmodel\n")
+    leaves = netlist.flatten(*netlist.parse(text))
+    resistors = [(leaf.nodes[0], leaf.nodes[1], float(leaf.value.replace("k", "e3").replace("meg", "e6")))
+                 for leaf in leaves if leaf.kind == "r"]
+    chains = smallsignal.merged_resistors(leaves, resistors, {"xi", "xo", "ng"})
+    assert sorted((sorted((a, b)), value) for a, b, value in chains) == [(["nb", "ng"], 2e6), (["xi", "xo"], 5e5)]
+
+
+def test_leeson_floor_and_resonator_corner():
+    floor = model.leeson(1e-16, 0.1, 1e4, 1e9)
+    assert floor == pytest.approx(10 * math.log10(1e-16 / 0.01), abs=1e-6)
+    corner = model.F0 / (2 * 1e4)
+    assert model.leeson(1e-16, 0.1, 1e4, corner) == pytest.approx(floor + 10 * math.log10(2), abs=1e-6)
+    assert model.leeson(1e-16, 0.1, 1e4, 1e9, flicker_corner=1e9) == pytest.approx(floor + 10 * math.log10(2))
+
+
+def test_startup_tau():
+    assert model.startup_tau(5.55427e-3, 460.0, 60.0) == pytest.approx(2 * 5.55427e-3 / 400.0)
+    assert model.startup_tau(5.55427e-3, 50.0, 60.0) == math.inf
+
+
+def test_compression_limits():
+    assert model.compression(1e-4) == pytest.approx(1.0, rel=1e-6)
+    assert model.compression(200.0) == pytest.approx(2 / 200.0, rel=0.01)
+    assert np.all(np.diff(model.compression(np.linspace(0.1, 20, 50))) < 0)
+
+
+def test_flicker_corner():
+    frequencies = np.logspace(1, 8, 71)
+    density = 1e-22 * (1 + 2e4 / frequencies)
+    assert model.flicker_corner(frequencies, density) == pytest.approx(2e4, rel=0.02)
+    assert model.flicker_corner(frequencies, np.full(71, 1e-22)) == 0.0
+    with pytest.raises(ValueError):
+        model.flicker_corner(frequencies, 1e-22 * (1 + 1e9 / frequencies))
+
+
+def test_running_point_holds_xo_inside_the_rails():
+    amp = model.Pierce(c1=5e-12, c2=5e-12, cp=0.05e-12, c0=1.5e-12, pmos=model.Transistor(2e-3, 0.0, id=100e-6),
+                       nmos=model.Transistor(2e-3, 0.0, id=100e-6), cg=1e-12)
+    xi, xo = model.running_point(amp, 60.0, 27.0, 0.6)
+    assert xo == pytest.approx(0.3)
+    assert xi == pytest.approx(0.3 / abs(model.driven(amp, model.running_amplitude(amp, 60.0, 27.0), 27.0).xo_over_xi()))
+    assert model.running_point(replace(amp, pmos=model.Transistor(1e-6, 0.0, id=1e-7),
+                                       nmos=model.Transistor(0.0, 0.0, id=1e-7)), 60.0, 27.0, 0.6) is None
