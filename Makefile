@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window square clean
+.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window square plots clean
 
 all: sim
 
@@ -40,6 +40,9 @@ osc-window:
 
 square:
 	$(PYTHON) scripts/square.py
+
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build .pytest_cache

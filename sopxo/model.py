@@ -44,6 +44,17 @@ FIELDS = ("gm", "gds", "c_gg", "c_gd", "c_dg", "c_dd", "id")
 OFF = Transistor(0.0, 0.0)
 
 
+def rc_line(resistance, capacitance, f=F0):
+    """Input and transfer admittance of a uniform RC line, such as a long poly resistor."""
+    if math.isinf(resistance):
+        return 0.0, 0.0
+    jw = 2j * math.pi * f
+    theta = np.sqrt(jw * resistance * capacitance)
+    if abs(theta) < 1e-6:
+        return (1 + jw * resistance * capacitance / 3) / resistance, (1 - jw * resistance * capacitance / 6) / resistance
+    return theta / (resistance * np.tanh(theta)), theta / (resistance * np.sinh(theta))
+
+
 @dataclass
 class Pierce:
     """The amplifier between XI and XO, with the nMOS gate NG coupled from XI.
@@ -51,7 +62,8 @@ class Pierce:
     c1, c2 and cp are the passive capacitances from XI and XO to ground and between them (load
     capacitors, wiring, buffer inputs), c0 is the crystal's shunt capacitance, and the devices'
     own capacitances stay in pmos and nmos. cg couples XI to NG, c_ng and c_ng_xo are NG's
-    passive capacitances to ground and to XO, and rg holds NG from the mirror. g1 and g2 are the
+    passive capacitances to ground and to XO, and rg holds NG from the mirror. Rf and RG are lines
+    with their own capacitance to the substrate (c_rf, c_rg). g1 and g2 are the
     pins' losses to ground at the carrier, which come from the buffer inputs' bias resistors.
     """
     c1: float
@@ -59,19 +71,20 @@ class Pierce:
     cp: float
     c0: float
     rf: float = math.inf
+    c_rf: float = 0.0
     pmos: Transistor = OFF
     nmos: Transistor = OFF
     cg: float = 0.0
     c_ng: float = 0.0
     c_ng_xo: float = 0.0
     rg: float = math.inf
+    c_rg: float = 0.0
     g1: float = 0.0
     g2: float = 0.0
 
     def nodal(self, f=F0):
         """Admittance matrix of XI, XO and NG."""
         jw = 2j * math.pi * f
-        gf = 1 / self.rf
         y = np.zeros((3, 3), complex)
         xi, xo, ng = 0, 1, 2
 
@@ -85,10 +98,17 @@ class Pierce:
 
         branch(xi, None, jw * self.c1 + self.g1)
         branch(xo, None, jw * self.c2 + self.g2)
-        branch(xi, xo, jw * (self.cp + self.c0) + gf)
+        branch(xi, xo, jw * (self.cp + self.c0))
         branch(xi, ng, jw * self.cg)
-        branch(ng, None, jw * self.c_ng + 1 / self.rg)
+        branch(ng, None, jw * self.c_ng + rc_line(self.rg, self.c_rg, f)[0])
         branch(ng, xo, jw * self.c_ng_xo)
+
+        # feedback resistor as a line from XI to XO
+        inward, through = rc_line(self.rf, self.c_rf, f)
+        y[xi, xi] += inward
+        y[xo, xo] += inward
+        y[xi, xo] -= through
+        y[xo, xi] -= through
 
         # devices, gate then drain
         for device, gate in ((self.pmos, xi), (self.nmos, ng)):

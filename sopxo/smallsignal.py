@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from sopxo import netlist
-from sopxo.model import F0, Pierce, Transistor
+from sopxo.model import F0, Pierce, Transistor, rc_line
 
 MOSFET = ("id", "vgs", "vds", "vbs", "gm", "gds", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 VALUE = re.compile(r"^(@\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -49,8 +49,8 @@ def queries(leaves, nodes):
     kept = nodes.kept()
     wanted = {}
     for leaf in leaves:
-        # every resistor, because chains of them reach the kept nodes through inner nets
-        if not kept.intersection(leaf.nodes) and not (is_poly(leaf) or leaf.kind == "r"):
+        # every resistor and capacitor, because chains of resistors reach the kept nodes through inner nets
+        if not kept.intersection(leaf.nodes) and not (is_poly(leaf) or is_mim(leaf) or leaf.kind in "rc"):
             continue
         if is_mosfet(leaf):
             device = element_name(leaf, "m" + leaf.kind)
@@ -111,18 +111,22 @@ def lookup(values, wanted, leaf):
 
 @dataclass
 class Collected:
-    caps: dict = field(default_factory=dict)
+    caps: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
     pmos: Transistor = field(default_factory=lambda: Transistor(0.0, 0.0))
     nmos: Transistor = field(default_factory=lambda: Transistor(0.0, 0.0))
     c0: float = 0.0
     fingers: dict = field(default_factory=lambda: {"pmos": [], "nmos": []})
 
-    def add_cap(self, a, b, value):
-        if a is None and b is None:
-            return
-        key = tuple(sorted((a, b), key=str))
-        self.caps[key] = self.caps.get(key, 0.0) + value
+
+@dataclass
+class Chain:
+    """Poly segments in series, with their own and their inner nets' capacitance."""
+    start: str
+    end: str
+    resistance: float
+    capacitance: float
+    inner: set
 
 
 def mosfet(leaf, data, classify):
@@ -155,7 +159,6 @@ def collect(leaves, values, wanted, nodes):
                                   "and the model has no view of it")
             continue
         data = lookup(values, wanted, leaf)
-        ends = [classify(node) for node in leaf.nodes]
         if is_mosfet(leaf):
             gate, drain, source, bulk, device = mosfet(leaf, data, classify)
             if source is not None or bulk is not None:
@@ -167,24 +170,23 @@ def collect(leaves, values, wanted, nodes):
                 found.nmos = found.nmos + device
                 found.fingers["nmos"].append((leaf, data))
             elif gate is not None and drain is None:
-                found.add_cap(gate, None, device.c_gg)
+                found.caps.append((gate, netlist.GROUND, device.c_gg))
             elif gate is None and drain is not None:
-                found.add_cap(drain, None, device.c_dd)
+                found.caps.append((drain, netlist.GROUND, device.c_dd))
             else:
                 raise OpDataError(f"{leaf.full_name}: gate {gate} and drain {drain} are not an amplifier device")
         elif is_mim(leaf) or leaf.kind == "c":
             if leaf.name == nodes.shunt and not leaf.path:
                 found.c0 += data["c"]
             else:
-                found.add_cap(ends[0], ends[1], data["c"])
+                found.caps.append((leaf.nodes[0], leaf.nodes[1], data["c"]))
         elif is_poly(leaf):
-            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["rhead"] + data["rbody"]))
-            found.add_cap(ends[0], classify(leaf.nodes[2]), data["c0"])
-            found.add_cap(ends[1], classify(leaf.nodes[2]), data["c1"])
+            # the body's capacitance to the substrate stays with the resistor, as part of its line
+            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["rhead"] + data["rbody"], data["c0"] + data["c1"]))
         elif leaf.kind == "r":
-            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["r"]))
+            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["r"], 0.0))
         elif leaf.kind == "g":
-            out_plus, out_minus, in_plus, in_minus = ends
+            out_plus, out_minus, in_plus, in_minus = (classify(node) for node in leaf.nodes)
             if out_minus is not None or in_minus is not None or in_plus != nodes.xi or out_plus != nodes.xo:
                 raise OpDataError(f"{leaf.full_name}: a transconductor must run from XI to XO against ground")
             found.pmos = found.pmos + Transistor(gm=data["gm"], gds=0.0, id=math.nan)
@@ -192,12 +194,13 @@ def collect(leaves, values, wanted, nodes):
 
 
 def merged_resistors(leaves, resistors, kept):
-    """Series chains of resistors reduced to one resistor between their end nodes."""
+    """Series chains of resistors, each between two nets where something else than a resistor
+    or a capacitor connects, or that are kept."""
     others = {node for leaf in leaves if leaf.kind not in ("c", "r") and not is_mim(leaf) and not is_poly(leaf)
               for node in leaf.nodes}
     others.add(netlist.GROUND)
     touching = {}
-    for index, (a, b, _) in enumerate(resistors):
+    for index, (a, b, *_) in enumerate(resistors):
         touching.setdefault(a, []).append(index)
         touching.setdefault(b, []).append(index)
 
@@ -205,18 +208,21 @@ def merged_resistors(leaves, resistors, kept):
         return node not in kept and node not in others and len(touching[node]) == 2
 
     chains, used = [], set()
-    for index, (a, b, value) in enumerate(resistors):
+    for index, (a, b, value, own) in enumerate(resistors):
         if index in used or through(a) and through(b):
             continue
         used.add(index)
-        start, end, total = (b, a, value) if through(a) else (a, b, value)
-        while through(end):
-            following = next(item for item in touching[end] if item not in used)
+        start, end = (b, a) if through(a) else (a, b)
+        chain = Chain(start, end, value, own, set())
+        while through(chain.end):
+            chain.inner.add(chain.end)
+            following = next(item for item in touching[chain.end] if item not in used)
             used.add(following)
-            c, d, step = resistors[following]
-            end = d if c == end else c
-            total += step
-        chains.append((start, end, total))
+            c, d, step, own = resistors[following]
+            chain.end = d if c == chain.end else c
+            chain.resistance += step
+            chain.capacitance += own
+        chains.append(chain)
     return chains
 
 
@@ -230,26 +236,37 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
     found = collect(leaves, values, wanted, nodes)
     kept = nodes.kept()
     jw = 2j * math.pi * f
+    chains = merged_resistors(leaves, found.resistors, kept)
+
+    # the inner nets of a resistor chain belong to its line
+    inner = {node: chain for chain in chains for node in chain.inner}
+    pairs = {}
+    for a, b, value in found.caps:
+        chain = inner.get(a) or inner.get(b)
+        if chain is not None:
+            chain.capacitance += value
+            continue
+        key = tuple(sorted((node if node in kept else None for node in (a, b)), key=str))
+        if key != (None, None):
+            pairs[key] = pairs.get(key, 0.0) + value
 
     def cap(a, b):
-        return found.caps.get(tuple(sorted((a, b), key=str)), 0.0) if a != b else 0.0
+        return pairs.get(tuple(sorted((a, b), key=str)), 0.0)
 
-    def to_ground(node):
-        return sum(value for (a, b), value in found.caps.items() if node in (a, b) and None in (a, b))
-
-    # shunt admittance at each kept node, resistors included
-    shunt = {node: jw * to_ground(node) for node in kept}
-    rf = rg = math.inf
-    for a, b, value in merged_resistors(leaves, found.resistors, kept):
-        ends = {node for node in (a, b) if node in kept}
-        if ends == {nodes.xi, nodes.xo}:
-            rf = 1 / (1 / rf + 1 / value)
-        elif ends == {nodes.ng}:
-            rg = 1 / (1 / rg + 1 / value)
+    shunt = {node: jw * cap(node, None) for node in kept}
+    lines = {}
+    for chain in chains:
+        ends = tuple(sorted({node for node in (chain.start, chain.end) if node in kept}))
+        if not ends:
+            continue
+        if ends in lines:
+            raise OpDataError(f"two resistor paths reach {ends}, and the model has a view of one")
+        if ends in ((nodes.xi, nodes.xo), (nodes.ng,)):
+            lines[ends] = chain
         elif len(ends) == 1:
-            shunt[ends.pop()] += 1 / value
-        elif ends:
-            raise OpDataError(f"a resistor joins {sorted(ends)}, and the model has no view of it")
+            shunt[ends[0]] += rc_line(chain.resistance, chain.capacitance, f)[0]
+        else:
+            raise OpDataError(f"a resistor joins {ends}, and the model has no view of it")
 
     # each buffer input rides on its pin through its coupling capacitor
     for node in nodes.coupled:
@@ -259,14 +276,18 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
         if coupling:
             shunt[pin] += coupling * rest / (coupling + rest)
 
-    for a, b in found.caps:
+    for a, b in pairs:
         if {a, b} & set(nodes.coupled) or a is None or b is None:
             continue
         if {a, b} not in ({nodes.xi, nodes.xo}, {nodes.xi, nodes.ng}, {nodes.ng, nodes.xo}):
             raise OpDataError(f"a capacitor joins {a} and {b}, and the model has no view of it")
 
+    feedback = lines.get(tuple(sorted((nodes.xi, nodes.xo))))
+    gate = lines.get((nodes.ng,))
     w = 2 * math.pi * f
     return Pierce(c1=shunt[nodes.xi].imag / w, c2=shunt[nodes.xo].imag / w, cp=cap(nodes.xi, nodes.xo), c0=found.c0,
-                  rf=rf, pmos=found.pmos, nmos=found.nmos, cg=cap(nodes.xi, nodes.ng),
-                  c_ng=shunt[nodes.ng].imag / w, c_ng_xo=cap(nodes.ng, nodes.xo), rg=rg,
+                  rf=feedback.resistance if feedback else math.inf, c_rf=feedback.capacitance if feedback else 0.0,
+                  pmos=found.pmos, nmos=found.nmos, cg=cap(nodes.xi, nodes.ng),
+                  c_ng=shunt[nodes.ng].imag / w, c_ng_xo=cap(nodes.ng, nodes.xo),
+                  rg=gate.resistance if gate else math.inf, c_rg=gate.capacitance if gate else 0.0,
                   g1=shunt[nodes.xi].real, g2=shunt[nodes.xo].real)

@@ -127,10 +127,25 @@ def test_resistor_chain_is_merged():
     text = ("r1 xi n1 100k\nr2 n1 n2 200k\nr3 n2 xo 200k\nr4 ng n3 1meg\nr5 n3 nb 1meg\n"
             "m1 nb nb 0 0 nmodel\n")
     leaves = netlist.flatten(*netlist.parse(text))
-    resistors = [(leaf.nodes[0], leaf.nodes[1], float(leaf.value.replace("k", "e3").replace("meg", "e6")))
+    resistors = [(leaf.nodes[0], leaf.nodes[1], float(leaf.value.replace("k", "e3").replace("meg", "e6")), 1e-15)
                  for leaf in leaves if leaf.kind == "r"]
     chains = smallsignal.merged_resistors(leaves, resistors, {"xi", "xo", "ng"})
-    assert sorted((sorted((a, b)), value) for a, b, value in chains) == [(["nb", "ng"], 2e6), (["xi", "xo"], 5e5)]
+    found = sorted((sorted((chain.start, chain.end)), chain.resistance, round(chain.capacitance * 1e15, 9),
+                    sorted(chain.inner)) for chain in chains)
+    assert found == [(["nb", "ng"], 2e6, 2.0, ["n3"]), (["xi", "xo"], 5e5, 3.0, ["n1", "n2"])]
+
+
+def test_rc_line_limits():
+    inward, through = model.rc_line(1e6, 1e-21)
+    assert inward == pytest.approx(1e-6, rel=1e-6) and through == pytest.approx(1e-6, rel=1e-6)
+    # a short line leaves half its capacitance at each end
+    inward, through = model.rc_line(1e5, 10e-15)
+    assert (inward - through).imag == pytest.approx(OMEGA * 5e-15, rel=1e-3)
+    # a long line looks like sqrt(jwC/R) from either end, and passes little through
+    inward, through = model.rc_line(1e7, 100e-15)
+    assert abs(inward) == pytest.approx(math.sqrt(OMEGA * 100e-15 / 1e7), rel=1e-3)
+    assert abs(through) < 0.05 * abs(inward)
+    assert model.rc_line(math.inf, 1e-15) == (0.0, 0.0)
 
 
 def test_leeson_floor_and_resonator_corner():

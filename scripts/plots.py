@@ -1,0 +1,345 @@
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.image as image  # noqa: E402
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sopxo import kit  # noqa: E402
+from sopxo.clock import clock_edges  # noqa: E402
+from sopxo.waves import WaveformError, read_wrdata  # noqa: E402
+
+CONFIG = "signoff/sopxo.toml"
+LIMITS = kit.ROOT / "signoff" / "sopxo.limits.toml"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+SUPPLIES = [0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8]
+CORE_RANGE = (0.6, 0.8)
+RS = 60
+PRELOAD = 1
+PERIOD = 1 / 39e6
+CLK_CYCLES = 4
+RAMP_END = 10e-6
+NODES = ["xi", "ng", "ba", "bb"]
+SETTLE_FIGURES = ["amp_settle_us", "buffer_settle_us", "clk_edges_rest"]
+DRAWN = ["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_shifter"]
+SIZE = (6, 3.5)
+DPI = 100
+DOC = kit.ROOT / "doc"
+WORKDIR = Path("build") / "plots"
+LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def limit(row, bound):
+    with open(LIMITS, "rb") as handle:
+        rows = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
+    if row not in rows or bound not in rows[row]:
+        raise PlotError(f"{LIMITS.name} has no {bound} for row {row}")
+    return rows[row][bound]
+
+
+def condition(pairs):
+    return tuple(sorted((name, float(value)) for name, value in pairs))
+
+
+def simulate(bench, corner, at=None, cores=1):
+    """Figures printed by one bench at one corner, by condition, with the folder of its runs."""
+    out = WORKDIR / f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(cores),
+               "--out", str(out)]
+    for name, values in (at or {}).items():
+        command += ["--at", f"{name}=" + ",".join(f"{step:g}" for step in values)]
+    text = " ".join(command)
+    print(f"== {text}", flush=True)
+    done = subprocess.run(command, cwd=kit.ROOT, capture_output=True, text=True)
+
+    # exit 1 also means that a row missed its limit, which the lowest supplies do by design, so
+    # every figure is checked below instead
+    if done.returncode not in (0, 1):
+        raise PlotError(f"{text} exited {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+    runs = {}
+    for line in done.stdout.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            where = condition(re.findall(r"(\w+)=(\S+)", match.group(3)))
+            runs[where] = (match.group(4), dict(re.findall(r"(\w+)=([^\s,]+)", match.group(4))))
+    if not runs:
+        raise PlotError(f"{text} printed no run:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    result = {"command": text, "runs": runs, "folder": kit.ROOT / out / "spec" / bench}
+    result["netlist"] = netlist(result)
+    return result
+
+
+def reading(result, where, name):
+    key = condition(where.items())
+    if key not in result["runs"]:
+        shown = " ".join(f"{name}={number:g}" for name, number in key)
+        raise PlotError(f"{result['command']} printed no run at {shown or 'the corner'}")
+    printed, figures = result["runs"][key]
+    if name not in figures or not NUMBER.fullmatch(figures[name]):
+        raise PlotError(f"{result['command']}: no number for {name}, the run printed: {printed}")
+    return float(figures[name])
+
+
+def netlist(result):
+    """Netlists of the runs in the folder, as one phrase; the drawn blocks must be extracted."""
+    phrases = set()
+    decks = sorted(result["folder"].glob("*/cells.spice"))
+    if not decks:
+        raise PlotError(f"{result['folder']}: no cells.spice")
+    for deck in decks:
+        cells = re.findall(r"^\* (\w+)(, extracted by Magic)?$", deck.read_text(), re.M)
+        extracted = [name for name, mark in cells if mark]
+        schematic = [name for name, mark in cells if not mark]
+        missing = [name for name in DRAWN if name not in extracted]
+        if missing:
+            raise PlotError(f"{deck}: {', '.join(missing)} not from the extracted layout")
+        phrases.add(f"extracted layout of {words(extracted)}, schematic of {words(schematic)}")
+    if len(phrases) != 1:
+        raise PlotError(f"{result['folder']}: the runs used different netlists")
+    return phrases.pop()
+
+
+def shared_netlist(results):
+    phrases = {result["netlist"] for result in results}
+    if len(phrases) != 1:
+        raise PlotError(f"the corners ran on different netlists: {'; '.join(sorted(phrases))}")
+    return phrases.pop()
+
+
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def data_file(result, name, columns):
+    files = sorted(result["folder"].glob(f"*/{name}"))
+    if len(files) != 1:
+        raise PlotError(f"{result['folder']}: {len(files)} files {name}, exactly one is needed")
+    return read_wrdata(files[0], columns)
+
+
+def supplies(corner):
+    entry = kit.corners()[corner]
+    return entry["vdd"], entry["params"]["vddio"]
+
+
+def save(figure, name):
+    path = DOC / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote doc/{name}, {path.stat().st_size / 1000:.0f} kB", flush=True)
+
+
+# R_N against core supply
+
+def rn_plot():
+    results, values = {}, {}
+    for corner in CORNERS:
+        vddio = supplies(corner)[1]
+        results[corner] = simulate("rn", corner, {"vdd": SUPPLIES, "vddio": [vddio]}, cores=3)
+        for vdd in SUPPLIES:
+            values[(corner, vdd)] = reading(results[corner], {"vdd": vdd, "vddio": vddio}, "rn_ohm")
+            print(f"rn {corner} vdd={vdd:g} vddio={vddio:g}: rn_ohm={values[(corner, vdd)]:.5g}", flush=True)
+
+    minimum = limit("rn_0v6", "min")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.axvspan(*CORE_RANGE, color="0.93", label="core supply range")
+    for corner in CORNERS:
+        axes.plot(SUPPLIES, [values[(corner, vdd)] for vdd in SUPPLIES], "o-", ms=3, color=COLOURS[corner],
+                  label=f"{corner}, VDDIO {supplies(corner)[1]:g} V")
+    axes.axhline(minimum, color="k", ls="--", lw=0.9, label=f"minimum, {minimum:g} ohm")
+    axes.axhline(0, color="0.5", lw=0.6)
+    axes.set(xlabel="VDD (V)", ylabel="R_N at 39 MHz (ohm)", title="Negative resistance against core supply")
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, "plot_rn_vdd.png")
+    return results, values
+
+
+# CLK waveform and duty cycle
+
+def clk_run(corner):
+    vdd, vddio = supplies(corner)
+
+    # every condition is pinned, because the osc bench's rows would otherwise add their own sweeps
+    # of supply, crystal and preload, some 28 runs at tt instead of one
+    at = {"vdd": [vdd], "vddio": [vddio], "rs": [RS], "preload": [PRELOAD]}
+    result = simulate("osc", corner, at)
+    where = {name: values[0] for name, values in at.items()}
+    duty = [reading(result, where, name) for name in ("duty_min_pct", "duty_max_pct")]
+    return result, duty, data_file(result, "osc.dat", ["clk", "vddio"])
+
+
+def clk_plot():
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = dict(zip(CORNERS, pool.map(clk_run, CORNERS)))
+
+    figure, strips = plt.subplots(len(CORNERS), 1, figsize=SIZE, sharex=True)
+    for axes, corner in zip(strips, CORNERS):
+        _, duty, columns = runs[corner]
+        time, clk = columns["time"], columns["clk"]
+        vddio = float(np.median(columns["vddio"]))
+        print(f"osc {corner}: duty_min_pct={duty[0]:.5g} duty_max_pct={duty[1]:.5g}", flush=True)
+
+        # last cycles of the record, from a rising edge
+        rising, _ = clock_edges(time, clk, vddio)
+        rising = rising[rising <= time[-1] - CLK_CYCLES * PERIOD]
+        if rising.size == 0:
+            raise PlotError(f"osc {corner}: no CLK rising edge {CLK_CYCLES} cycles before the end of the record")
+        start = rising[-1] - 0.25 * PERIOD
+        window = (time >= start) & (time <= rising[-1] + CLK_CYCLES * PERIOD)
+        axes.plot(1e9 * (time[window] - start), clk[window], color=COLOURS[corner], lw=1)
+        axes.set_ylim(-0.3, 2.3)
+        axes.set_yticks([0, vddio])
+        axes.text(1.01, 0.5, f"{corner}\nduty {duty[0]:.1f} to {duty[1]:.1f} %", transform=axes.transAxes,
+                  fontsize=7, va="center")
+        axes.grid(alpha=0.3)
+    strips[1].set_ylabel("CLK (V)")
+    strips[-1].set_xlabel("time (ns)")
+    strips[0].set_title(f"CLK at {supplies('tt')[0]:g} V core, R_S {RS} ohm, end of the run", fontsize=10)
+    figure.tight_layout()
+    figure.subplots_adjust(right=0.8)
+    save(figure, "plot_clk.png")
+    return runs
+
+
+# start-up of the bias nodes
+
+def startup_run(corner):
+    result = simulate("startup", corner)
+    figures = {name: reading(result, {}, name) for name in SETTLE_FIGURES}
+    return result, figures, data_file(result, "startup.dat", NODES)
+
+
+def startup_plot():
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = dict(zip(CORNERS, pool.map(startup_run, CORNERS)))
+
+    figure, grid = plt.subplots(2, 2, figsize=SIZE, sharex=True)
+    for axes, node in zip(grid.flat, NODES):
+        for corner in CORNERS:
+            columns = runs[corner][2]
+            axes.plot(1e6 * columns["time"], columns[node], color=COLOURS[corner], lw=0.8, label=corner)
+        axes.axvline(1e6 * RAMP_END, color="0.5", ls="--", lw=0.7)
+        axes.set_ylabel(f"{node.upper()} (V)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    for corner in CORNERS:
+        print(f"startup {corner}: " + " ".join(f"{name}={number:.5g}" for name, number in runs[corner][1].items()),
+              flush=True)
+    for axes in grid[-1]:
+        axes.set_xlabel("time (us)", fontsize=8)
+    grid[0, 0].legend(fontsize=7)
+    figure.suptitle(f"Bias nodes at start-up, supplies ramped over {1e6 * RAMP_END:g} us", fontsize=10)
+    figure.tight_layout()
+    save(figure, "plot_startup.png")
+    return runs
+
+
+# drawn blocks
+
+def layout_plot():
+    pictures = {}
+    for block in DRAWN:
+        path = DOC / f"layout_{block}.png"
+        if not path.is_file():
+            raise PlotError(f"{path} is missing, run make layout and layout/png.py")
+        pictures[block] = image.imread(path)
+
+    # the wide blocks are stacked on the left, the tall ones stand on the right
+    figure, panels = plt.subplot_mosaic([["sopxo_amp", "sopxo_bias", "sopxo_buffer"],
+                                         ["sopxo_shifter", "sopxo_bias", "sopxo_buffer"]],
+                                        figsize=SIZE, width_ratios=[2.6, 0.8, 1.2])
+    for block, picture in pictures.items():
+        panels[block].imshow(picture, interpolation="antialiased")
+        panels[block].set_title(block, fontsize=8)
+        panels[block].axis("off")
+    figure.tight_layout()
+
+    # quantized to a palette, because the stipples of the drawings make a full-colour png of about 120 kB
+    figure.canvas.draw()
+    picture = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB").quantize(64)
+    plt.close(figure)
+    path = DOC / "layout_sopxo_core.png"
+    picture.save(path, optimize=True)
+    print(f"wrote doc/layout_sopxo_core.png, {path.stat().st_size / 1000:.0f} kB", flush=True)
+
+
+# generated table
+
+def write_table(rn, clk, startup):
+    rn_results, rn_values = rn
+    vddio = {corner: f"{supplies(corner)[1]:g} V" for corner in CORNERS}
+    lines = [
+        "# Datasheet plots", "",
+        "Generated by scripts/plots.py (`make plots`) from `signoff sim signoff/sopxo.toml`, one call for each "
+        "bench and corner. The corners are the specification's, and every run uses the I/O supply of its corner "
+        f"({', '.join(f'{vddio[corner]} at {corner}' for corner in CORNERS)}).", "",
+        "| Plot | Bench | Corners | Supplies and conditions | Netlist |",
+        "|---|---|---|---|---|",
+        f"| plot_rn_vdd.png | rn | {', '.join(CORNERS)} | VDD {SUPPLIES[0]:g} to {SUPPLIES[-1]:g} V in steps of "
+        f"0.05 V, probe at 39 MHz | {shared_netlist(rn_results.values())} |",
+        f"| plot_clk.png | osc | {', '.join(CORNERS)} | VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, crystal preloaded "
+        f"at its running current, the last {CLK_CYCLES} cycles of the run | {shared_netlist(run[0] for run in clk.values())} |",
+        f"| plot_startup.png | startup | {', '.join(CORNERS)} | both supplies ramped over {1e6 * RAMP_END:g} us to "
+        f"VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, crystal at rest, 30 us run | {shared_netlist(run[0] for run in startup.values())} |",
+        "", "layout_sopxo_core.png places the drawings of the four blocks side by side (layout_sopxo_amp.png, "
+        "layout_sopxo_bias.png, layout_sopxo_buffer.png and layout_sopxo_shifter.png). Each is scaled to its own "
+        "frame, so the blocks are not drawn to a common scale.",
+        "", "## R_N against core supply", "",
+        f"The dashed line in the plot is the {limit('rn_0v6', 'min'):g} ohm minimum of the rows at 0.6 and 0.8 V.", "",
+        "| VDD (V) | " + " | ".join(f"{corner} (ohm)" for corner in CORNERS) + " |",
+        "|---" * (len(CORNERS) + 1) + "|"]
+    lines += [f"| {vdd:g} | " + " | ".join(f"{rn_values[(corner, vdd)]:.1f}" for corner in CORNERS) + " |"
+              for vdd in SUPPLIES]
+
+    lines += ["", "## CLK duty cycle", "",
+              "Each figure is the lowest or highest duty cycle of the 200 crystal cycles that follow 20 settling "
+              "cycles.", "",
+              "| Corner | VDDIO | Lowest duty (%) | Highest duty (%) |", "|---|---|---|---|"]
+    lines += [f"| {corner} | {vddio[corner]} | {clk[corner][1][0]:.2f} | {clk[corner][1][1]:.2f} |"
+              for corner in CORNERS]
+
+    lines += ["", "## Start-up", "",
+              "The settling times count from the end of the supply ramp, and the edges are those of CLK in the "
+              "last 10 us of the run.", "",
+              "| Corner | Amplifier settling, XI and NG (us) | Buffer settling, BA and BB (us) | CLK edges at rest |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = startup[corner][1]
+        lines.append(f"| {corner} | {figures['amp_settle_us']:.3g} | {figures['buffer_settle_us']:.3g} | "
+                     f"{figures['clk_edges_rest']:.0f} |")
+    (DOC / "plots.md").write_text("\n".join(lines) + "\n")
+    print("wrote doc/plots.md", flush=True)
+
+
+def main():
+    try:
+        rn = rn_plot()
+        clk = clk_plot()
+        startup = startup_plot()
+        layout_plot()
+        write_table(rn, clk, startup)
+    except (PlotError, WaveformError, OSError) as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
