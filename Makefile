@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window square plots clean
+.PHONY: all sim check test layout signoff sweep amplitude crossings plain-stage osc-window square plots datasheet clean
 
 all: sim
 
@@ -43,6 +43,10 @@ square:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# electrical characteristics of doc/datasheet.md from the last signoff run of signoff/sopxo.toml
+datasheet:
+	$(PYTHON) scripts/characteristics.py build/signoff/sopxo $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build .pytest_cache

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sopxo import kit  # noqa: E402
+from sopxo import kit, model  # noqa: E402
 from sopxo.clock import clock_edges  # noqa: E402
 from sopxo.waves import WaveformError, read_wrdata  # noqa: E402
 
@@ -281,9 +281,46 @@ def layout_plot():
     print(f"wrote doc/layout_sopxo_core.png, {path.stat().st_size / 1000:.0f} kB", flush=True)
 
 
+# phase-noise estimate
+
+CRYSTALS = (60, 10)
+OFFSETS = np.logspace(2, 6, 81)
+ESTIMATES = ["estimate_xo_noise_nv", "estimate_flicker_corner_khz"]
+
+
+def noise_plot():
+    results, figures = {}, {}
+    for corner in CORNERS:
+        results[corner] = simulate("model", corner)
+        names = ESTIMATES + [f"estimate_{kind}_rs{rs}{unit}" for rs in CRYSTALS
+                             for kind, unit in (("xo_amplitude", "_v"), ("q_loaded", ""))]
+        names += [f"estimate_pn_{offset}k_rs{rs}_dbc" for rs in CRYSTALS for offset in (1, 10, 100)]
+        names += ["rn_model_ohm", "rn_ohm", "rn_error_pct"]
+        figures[corner] = {name: reading(results[corner], {}, name) for name in names}
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        values = figures[corner]
+        for rs, style in zip(CRYSTALS, ("-", "--")):
+            # the curve is Leeson's formula on the bench's printed estimates; the dots are the bench's own
+            curve = [model.leeson((values["estimate_xo_noise_nv"] * 1e-9) ** 2, values[f"estimate_xo_amplitude_rs{rs}_v"],
+                                  values[f"estimate_q_loaded_rs{rs}"], offset,
+                                  flicker_corner=values["estimate_flicker_corner_khz"] * 1e3) for offset in OFFSETS]
+            axes.semilogx(OFFSETS, curve, style, color=COLOURS[corner], lw=1, label=f"{corner}, R_S {rs} ohm")
+            axes.semilogx([1e3, 1e4, 1e5], [values[f"estimate_pn_{offset}k_rs{rs}_dbc"] for offset in (1, 10, 100)],
+                          "o", ms=3, color=COLOURS[corner])
+    axes.set(xlabel="offset from 39 MHz (Hz)", ylabel="L (dBc/Hz)",
+             title="Phase noise, estimate from the model and .noise (Leeson)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    save(figure, "plot_phase_noise.png")
+    return results, figures
+
+
 # generated table
 
-def write_table(rn, clk, startup):
+def write_table(rn, clk, startup, noise):
     rn_results, rn_values = rn
     vddio = {corner: f"{supplies(corner)[1]:g} V" for corner in CORNERS}
     lines = [
@@ -324,6 +361,23 @@ def write_table(rn, clk, startup):
         figures = startup[corner][1]
         lines.append(f"| {corner} | {figures['amp_settle_us']:.3g} | {figures['buffer_settle_us']:.3g} | "
                      f"{figures['clk_edges_rest']:.0f} |")
+    noise_results, estimates = noise
+    lines += ["", "## Phase-noise estimate", "",
+              f"plot_phase_noise.png comes from the model bench ({shared_netlist(noise_results.values())}) at each "
+              "corner. It is an estimate: Leeson's formula with the amplifier's noise at XO at 39 MHz from .noise, "
+              "the model's running XO amplitude, the crystal's loaded Q and the drain-noise flicker corner of the "
+              "amplifier's devices. ngspice has no periodic noise analysis, so no figure here is simulated "
+              "phase noise.", "",
+              "| Corner | R_S (ohm) | XO noise (nV/rtHz) | XO amplitude (V) | loaded Q | flicker corner (kHz) | "
+              "1 kHz (dBc/Hz) | 10 kHz (dBc/Hz) | 100 kHz (dBc/Hz) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        values = estimates[corner]
+        for rs in CRYSTALS:
+            lines.append(f"| {corner} | {rs} | {values['estimate_xo_noise_nv']:.2f} | "
+                         f"{values[f'estimate_xo_amplitude_rs{rs}_v']:.3f} | {values[f'estimate_q_loaded_rs{rs}']:.0f} | "
+                         f"{values['estimate_flicker_corner_khz']:.0f} | "
+                         + " | ".join(f"{values[f'estimate_pn_{offset}k_rs{rs}_dbc']:.1f}" for offset in (1, 10, 100))
+                         + " |")
     (DOC / "plots.md").write_text("\n".join(lines) + "\n")
     print("wrote doc/plots.md", flush=True)
 
@@ -333,8 +387,9 @@ def main():
         rn = rn_plot()
         clk = clk_plot()
         startup = startup_plot()
+        noise = noise_plot()
         layout_plot()
-        write_table(rn, clk, startup)
+        write_table(rn, clk, startup, noise)
     except (PlotError, WaveformError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

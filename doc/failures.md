@@ -70,3 +70,7 @@ The revised buffer met its square-bench budget, but the osc bench at ss_cold, 0.
 | shifter pull-downs of W 8 um, limiters of L 2 um | schematic osc sigma 1.7 points over 10 seeds against 2.2, but the extracted osc at ss_cold gave 27 of 200 cycles at 0.6 V, 1.62 V, R_S 60 ohm and 43.6 to 70.2 % over the mismatch samples | the larger pull-down gates and the drawn wiring on IN and INB slow the inputs, and the longer limiter slows the pull-up at 1.62 V | reverted to W 4 um and L 1 um |
 | shifter pull-downs of W 8 um, limiters of L 1 um | extracted osc at ss_cold: 200 cycles everywhere, but 44.5 to 65.7 % over the mismatch samples, and 135 of 200 cycles in the sustain run at 0.6 V, 1.62 V, R_S 60 ohm | the larger pull-down gates slow IN and INB | reverted to W 4 um |
 | loads of three units against a tail of four, or three against five, or four against six | 0 to 100 % over seeds with 4 against 3, sigma 4.0 and 7.5 points with the others, and 44.7 to 55.0 % for 10 degrees | with both outputs high at balance, each edge waits for the difference current to exceed a load, which the common mode and the slower drive move more | tail of four against loads of two kept |
+
+## First cut of the model
+
+The first model bench gave 436.0 ohm against 458.3 ohm from the transistors at tt (4.9 %, extracted). Cause: only elements that touch XI, XO or NG were queried, so the feedback resistor, which the extraction splits into five segments through inner nets, was missing, and RG was taken as its first 100 kohm segment. Fix: every resistor is queried and series segments are merged into one resistor between the nets where something else connects. That gave 463.6, 365.4 and 445.3 ohm at tt, ss_cold and ff_hot, 0.8 to 1.4 % high. A two-port .ac of the same circuit then showed the model's C1 and C2 short by 9 to 14 fF and its gm high by 0.6 %, with NG's share of the resistor chains' capacitance missing from the gate divider. The second fix models Rf and RG as uniform RC lines with their body capacitance and the capacitance of their inner nets, which brought the error to 0.3 to 0.6 % at the three corners (doc/model.md).

@@ -44,3 +44,16 @@ The settling times count from the end of the supply ramp, and the edges are thos
 | tt | 0.466 | 0 | 0 |
 | ss_cold | 0 | 0 | 0 |
 | ff_hot | 0.0481 | 0 | 0 |
+
+## Phase-noise estimate
+
+plot_phase_noise.png comes from the model bench (extracted layout of sopxo_amp, sopxo_bias, sopxo_buffer and sopxo_shifter, schematic of sopxo_caps) at each corner. It is an estimate: Leeson's formula with the amplifier's noise at XO at 39 MHz from .noise, the model's running XO amplitude, the crystal's loaded Q and the drain-noise flicker corner of the amplifier's devices. ngspice has no periodic noise analysis, so no figure here is simulated phase noise.
+
+| Corner | R_S (ohm) | XO noise (nV/rtHz) | XO amplitude (V) | loaded Q | flicker corner (kHz) | 1 kHz (dBc/Hz) | 10 kHz (dBc/Hz) | 100 kHz (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 60 | 4.26 | 0.300 | 12386 | 104 | -131.3 | -146.3 | -153.8 |
+| tt | 10 | 4.26 | 0.300 | 22728 | 104 | -134.3 | -146.3 | -153.8 |
+| ss_cold | 60 | 3.37 | 0.300 | 12580 | 95 | -133.8 | -148.7 | -156.1 |
+| ss_cold | 10 | 3.37 | 0.300 | 23388 | 95 | -136.9 | -148.7 | -156.1 |
+| ff_hot | 60 | 4.98 | 0.300 | 9040 | 111 | -127.6 | -144.6 | -152.4 |
+| ff_hot | 10 | 4.98 | 0.300 | 13534 | 111 | -130.2 | -144.7 | -152.4 |
