@@ -44,15 +44,38 @@ FIELDS = ("gm", "gds", "c_gg", "c_gd", "c_dg", "c_dd", "id")
 OFF = Transistor(0.0, 0.0)
 
 
-def rc_line(resistance, capacitance, f=F0):
-    """Input and transfer admittance of a uniform RC line, such as a long poly resistor."""
-    if math.isinf(resistance):
-        return 0.0, 0.0
-    jw = 2j * math.pi * f
-    theta = np.sqrt(jw * resistance * capacitance)
-    if abs(theta) < 1e-6:
-        return (1 + jw * resistance * capacitance / 3) / resistance, (1 - jw * resistance * capacitance / 6) / resistance
-    return theta / (resistance * np.tanh(theta)), theta / (resistance * np.sinh(theta))
+@dataclass(frozen=True)
+class Ladder:
+    """A resistor as its segments: the capacitance to ground at each of its nets from one end to the
+    other, and the resistance of each segment between two nets."""
+    resistances: tuple = ()
+    capacitances: tuple = (0.0,)
+
+    @classmethod
+    def lumped(cls, resistance):
+        return cls((resistance,), (0.0, 0.0))
+
+    @property
+    def resistance(self):
+        return sum(self.resistances) if self.resistances else math.inf
+
+    def reversed(self):
+        return Ladder(self.resistances[::-1], self.capacitances[::-1])
+
+    def two_port(self, f=F0):
+        """y11, y12 (= y21) and y22 from the chain matrix of shunts and series segments."""
+        if not self.resistances:
+            return 0.0, 0.0, 0.0
+        jw = 2j * math.pi * f
+        chain = np.eye(2, dtype=complex)
+        for resistance, capacitance in zip(self.resistances, self.capacitances):
+            chain = chain @ np.array([[1, 0], [jw * capacitance, 1]]) @ np.array([[1, resistance], [0, 1]])
+        chain = chain @ np.array([[1, 0], [jw * self.capacitances[-1], 1]])
+        (a, b), (_, d) = chain
+        return d / b, -1 / b, a / b
+
+
+OPEN = Ladder()
 
 
 @dataclass
@@ -70,15 +93,13 @@ class Pierce:
     c2: float
     cp: float
     c0: float
-    rf: float = math.inf
-    c_rf: float = 0.0
+    rf: Ladder = OPEN
     pmos: Transistor = OFF
     nmos: Transistor = OFF
     cg: float = 0.0
     c_ng: float = 0.0
     c_ng_xo: float = 0.0
-    rg: float = math.inf
-    c_rg: float = 0.0
+    rg: Ladder = OPEN
     g1: float = 0.0
     g2: float = 0.0
 
@@ -100,15 +121,15 @@ class Pierce:
         branch(xo, None, jw * self.c2 + self.g2)
         branch(xi, xo, jw * (self.cp + self.c0))
         branch(xi, ng, jw * self.cg)
-        branch(ng, None, jw * self.c_ng + rc_line(self.rg, self.c_rg, f)[0])
+        branch(ng, None, jw * self.c_ng + self.rg.two_port(f)[0])
         branch(ng, xo, jw * self.c_ng_xo)
 
-        # feedback resistor as a line from XI to XO
-        inward, through = rc_line(self.rf, self.c_rf, f)
-        y[xi, xi] += inward
-        y[xo, xo] += inward
-        y[xi, xo] -= through
-        y[xo, xi] -= through
+        # feedback resistor from XI to XO
+        y11, y12, y22 = self.rf.two_port(f)
+        y[xi, xi] += y11
+        y[xo, xo] += y22
+        y[xi, xo] += y12
+        y[xo, xi] += y12
 
         # devices, gate then drain
         for device, gate in ((self.pmos, xi), (self.nmos, ng)):

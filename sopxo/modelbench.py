@@ -146,7 +146,7 @@ def run(header, netlists, folder, nodes=smallsignal.Nodes()):
                "model_gm_ms": lumped["gm"] * 1e3, "model_go_us": lumped["go"] * 1e6,
                "model_c1_pf": lumped["c1"] * 1e12, "model_c2_pf": lumped["c2"] * 1e12,
                "model_cp_pf": lumped["cp"] * 1e12, "model_gate_divider": abs(amp.gate_divider()),
-               "model_rf_kohm": amp.rf / 1e3,
+               "model_rf_kohm": amp.rf.resistance / 1e3,
                "model_rn_published_ohm": model.rn_published(lumped["gm"], lumped["c1"], lumped["c2"], lumped["cp"])}
     poly = [leaf for leaf in leaves if smallsignal.is_poly(leaf) and nodes.xi in leaf.nodes[:2]]
     return Result(amp, groups, figures, kit.figure(op_output, "xo_noise") ** 2, poly[0] if poly else None)

@@ -4,10 +4,12 @@ import re
 from dataclasses import dataclass, field
 
 from sopxo import netlist
-from sopxo.model import F0, Pierce, Transistor, rc_line
+from sopxo.model import F0, Ladder, Pierce, Transistor
 
-MOSFET = ("id", "vgs", "vds", "vbs", "gm", "gds", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "capbd", "capbs", "cgso", "cgdo", "cgbo")
-VALUE = re.compile(r"^(@\S+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MOSFET = ("id", "vgs", "vds", "vbs", "gm", "gds", "gmbs", "nrs", "nrd", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "capbd", "capbs", "cgso", "cgdo", "cgbo")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^(@\S+) = ({NUMBER})\s*$")
+SHEET = re.compile(rf"^rsh\s+({NUMBER})$")
 
 
 class OpDataError(RuntimeError):
@@ -55,13 +57,15 @@ def queries(leaves, nodes):
         if is_mosfet(leaf):
             device = element_name(leaf, "m" + leaf.kind)
             wanted[leaf.full_name] = {name: f"{device}[{name}]" for name in MOSFET}
+            # the diffusion's sheet resistance is a parameter of the binned model card
+            wanted[leaf.full_name]["rsh"] = f"sheet {device[1:]}"
         elif is_mim(leaf):
             wanted[leaf.full_name] = {"c": element_name(leaf, "c1") + "[capacitance]"}
         elif is_poly(leaf):
-            body = f"@r.{leaf.full_name}.x0"
-            wanted[leaf.full_name] = {"rhead": f"{body}.rhead[resistance]", "rbody": f"{body}.rbody[resistance]",
-                                      "c0": f"@c.{leaf.full_name}.x0.xc0.c0[capacitance]",
-                                      "c1": f"@c.{leaf.full_name}.x0.xc1.c0[capacitance]"}
+            # the kit's fixed-width cells wrap the scalable resistor one level down
+            inner = f"{leaf.full_name}.x0" if re.search(r"_\d+p\d+$", leaf.kind) else leaf.full_name
+            wanted[leaf.full_name] = {"rhead": f"@r.{inner}.rhead[resistance]", "rbody": f"@r.{inner}.rbody[resistance]",
+                                      "c0": f"@c.{inner}.xc0.c0[capacitance]", "c1": f"@c.{inner}.xc1.c0[capacitance]"}
         elif leaf.kind == "c":
             wanted[leaf.full_name] = {"c": f"{top_name(leaf)}[capacitance]"}
         elif leaf.kind == "r":
@@ -76,25 +80,41 @@ def top_name(leaf):
 
 
 def control_lines(wanted):
-    return [f"print {expression}" for group in wanted.values() for expression in group.values()]
+    lines = []
+    for group in wanted.values():
+        for expression in group.values():
+            if expression.startswith("sheet "):
+                lines += [f'echo "{expression}"', f"showmod {expression.split()[1]} : rsh"]
+            else:
+                lines.append(f"print {expression}")
+    return lines
 
 
 def read_values(output):
     """Values printed by the operating point, by expression."""
-    values = {}
+    values, sheet = {}, None
     for line in output.splitlines():
-        if not line.startswith("@"):
+        line = line.strip()
+        if line.startswith("sheet "):
+            sheet = line
             continue
-        match = VALUE.match(line.strip())
-        if not match:
-            raise OpDataError(f"unreadable operating-point line '{line.strip()}'")
-        name = match.group(1)
+        if line.startswith("rsh"):
+            match = SHEET.match(line)
+            if not match or sheet is None:
+                raise OpDataError(f"unreadable model line '{line}'")
+            name, value, sheet = sheet, match.group(1), None
+        elif line.startswith("@"):
+            match = VALUE.match(line)
+            if not match:
+                raise OpDataError(f"unreadable operating-point line '{line}'")
+            name, value = match.groups()
+        else:
+            continue
         if name in values:
             raise OpDataError(f"{name} printed twice")
-        value = float(match.group(2))
-        if not math.isfinite(value):
+        values[name] = float(value)
+        if not math.isfinite(values[name]):
             raise OpDataError(f"{name} is not a number")
-        values[name] = value
     if not values:
         raise OpDataError("the output holds no operating-point values")
     return values
@@ -121,12 +141,18 @@ class Collected:
 
 @dataclass
 class Chain:
-    """Poly segments in series, with their own and their inner nets' capacitance."""
-    start: str
-    end: str
-    resistance: float
-    capacitance: float
-    inner: set
+    """Resistor segments in series, with the capacitance to ground at each net along them."""
+    nodes: list
+    resistances: list
+    capacitances: list
+
+    @property
+    def inner(self):
+        return self.nodes[1:-1]
+
+    def ladder(self, first):
+        ladder = Ladder(tuple(self.resistances), tuple(self.capacitances))
+        return ladder if first == self.nodes[0] else ladder.reversed()
 
 
 def mosfet(leaf, data, classify):
@@ -134,11 +160,17 @@ def mosfet(leaf, data, classify):
     drain, gate, source, bulk = (classify(node) for node in leaf.nodes)
     # ngspice reports the intrinsic values with drain and source in the conducting direction and
     # the junctions by terminal, so the drain is the terminal that is not at AC ground
+    drain_squares, source_squares = data["nrd"], data["nrs"]
     if source is not None and drain is None:
         drain, source, junction = source, drain, data["capbs"]
+        drain_squares, source_squares = source_squares, drain_squares
     else:
         junction = data["capbd"]
-    device = Transistor(gm=data["gm"], gds=data["gds"],
+
+    # the diffusion resistances sit outside the reported gm and gds
+    rs, rd = data["rsh"] * source_squares, data["rsh"] * drain_squares
+    degeneration = 1 + (data["gm"] + data["gmbs"]) * rs + data["gds"] * (rs + rd)
+    device = Transistor(gm=data["gm"] / degeneration, gds=data["gds"] / degeneration,
                         c_gg=data["cgg"] + data["cgso"] + data["cgdo"] + data["cgbo"],
                         c_gd=-data["cgd"] + data["cgdo"], c_dg=-data["cdg"] + data["cgdo"],
                         c_dd=data["cdd"] + data["cgdo"] + junction, id=abs(data["id"]))
@@ -181,10 +213,10 @@ def collect(leaves, values, wanted, nodes):
             else:
                 found.caps.append((leaf.nodes[0], leaf.nodes[1], data["c"]))
         elif is_poly(leaf):
-            # the body's capacitance to the substrate stays with the resistor, as part of its line
-            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["rhead"] + data["rbody"], data["c0"] + data["c1"]))
+            # the body's capacitance to the substrate stays with the resistor, half at each end
+            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["rhead"] + data["rbody"], data["c0"], data["c1"]))
         elif leaf.kind == "r":
-            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["r"], 0.0))
+            found.resistors.append((leaf.nodes[0], leaf.nodes[1], data["r"], 0.0, 0.0))
         elif leaf.kind == "g":
             out_plus, out_minus, in_plus, in_minus = (classify(node) for node in leaf.nodes)
             if out_minus is not None or in_minus is not None or in_plus != nodes.xi or out_plus != nodes.xo:
@@ -208,20 +240,23 @@ def merged_resistors(leaves, resistors, kept):
         return node not in kept and node not in others and len(touching[node]) == 2
 
     chains, used = [], set()
-    for index, (a, b, value, own) in enumerate(resistors):
+    for index, (a, b, value, at_a, at_b) in enumerate(resistors):
         if index in used or through(a) and through(b):
             continue
         used.add(index)
-        start, end = (b, a) if through(a) else (a, b)
-        chain = Chain(start, end, value, own, set())
-        while through(chain.end):
-            chain.inner.add(chain.end)
-            following = next(item for item in touching[chain.end] if item not in used)
+        if through(a):
+            a, b, at_a, at_b = b, a, at_b, at_a
+        chain = Chain([a, b], [value], [at_a, at_b])
+        while through(chain.nodes[-1]):
+            node = chain.nodes[-1]
+            following = next(item for item in touching[node] if item not in used)
             used.add(following)
-            c, d, step, own = resistors[following]
-            chain.end = d if c == chain.end else c
-            chain.resistance += step
-            chain.capacitance += own
+            c, d, step, at_c, at_d = resistors[following]
+            near, far, at_far = (at_c, d, at_d) if c == node else (at_d, c, at_c)
+            chain.capacitances[-1] += near
+            chain.nodes.append(far)
+            chain.resistances.append(step)
+            chain.capacitances.append(at_far)
         chains.append(chain)
     return chains
 
@@ -238,13 +273,14 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
     jw = 2j * math.pi * f
     chains = merged_resistors(leaves, found.resistors, kept)
 
-    # the inner nets of a resistor chain belong to its line
-    inner = {node: chain for chain in chains for node in chain.inner}
+    # the inner nets of a resistor chain belong to its ladder
+    inner = {node: (chain, index) for chain in chains for index, node in enumerate(chain.nodes) if node in chain.inner}
     pairs = {}
     for a, b, value in found.caps:
-        chain = inner.get(a) or inner.get(b)
-        if chain is not None:
-            chain.capacitance += value
+        place = inner.get(a) or inner.get(b)
+        if place is not None:
+            chain, index = place
+            chain.capacitances[index] += value
             continue
         key = tuple(sorted((node if node in kept else None for node in (a, b)), key=str))
         if key != (None, None):
@@ -254,17 +290,17 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
         return pairs.get(tuple(sorted((a, b), key=str)), 0.0)
 
     shunt = {node: jw * cap(node, None) for node in kept}
-    lines = {}
+    ladders = {}
     for chain in chains:
-        ends = tuple(sorted({node for node in (chain.start, chain.end) if node in kept}))
+        ends = tuple(sorted({node for node in (chain.nodes[0], chain.nodes[-1]) if node in kept}))
         if not ends:
             continue
-        if ends in lines:
+        if ends in ladders:
             raise OpDataError(f"two resistor paths reach {ends}, and the model has a view of one")
-        if ends in ((nodes.xi, nodes.xo), (nodes.ng,)):
-            lines[ends] = chain
+        if ends in (tuple(sorted((nodes.xi, nodes.xo))), (nodes.ng,)):
+            ladders[ends] = chain.ladder(nodes.xi if len(ends) == 2 else nodes.ng)
         elif len(ends) == 1:
-            shunt[ends[0]] += rc_line(chain.resistance, chain.capacitance, f)[0]
+            shunt[ends[0]] += chain.ladder(ends[0]).two_port(f)[0]
         else:
             raise OpDataError(f"a resistor joins {ends}, and the model has no view of it")
 
@@ -282,12 +318,9 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
         if {a, b} not in ({nodes.xi, nodes.xo}, {nodes.xi, nodes.ng}, {nodes.ng, nodes.xo}):
             raise OpDataError(f"a capacitor joins {a} and {b}, and the model has no view of it")
 
-    feedback = lines.get(tuple(sorted((nodes.xi, nodes.xo))))
-    gate = lines.get((nodes.ng,))
     w = 2 * math.pi * f
     return Pierce(c1=shunt[nodes.xi].imag / w, c2=shunt[nodes.xo].imag / w, cp=cap(nodes.xi, nodes.xo), c0=found.c0,
-                  rf=feedback.resistance if feedback else math.inf, c_rf=feedback.capacitance if feedback else 0.0,
+                  rf=ladders.get(tuple(sorted((nodes.xi, nodes.xo))), Ladder()),
                   pmos=found.pmos, nmos=found.nmos, cg=cap(nodes.xi, nodes.ng),
                   c_ng=shunt[nodes.ng].imag / w, c_ng_xo=cap(nodes.ng, nodes.xo),
-                  rg=gate.resistance if gate else math.inf, c_rg=gate.capacitance if gate else 0.0,
-                  g1=shunt[nodes.xi].real, g2=shunt[nodes.xo].real)
+                  rg=ladders.get((nodes.ng,), Ladder()), g1=shunt[nodes.xi].real, g2=shunt[nodes.xo].real)

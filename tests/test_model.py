@@ -49,13 +49,14 @@ def test_output_conductance_follows_node_equations(gds):
 
 def test_feedback_resistor_and_divider_lower_rn():
     amp = model.Pierce(c1=5e-12, c2=5e-12, cp=0.1e-12, c0=1.5e-12, pmos=model.Transistor(1e-3, 0.0),
-                       nmos=model.Transistor(1e-3, 0.0), cg=1e-12, c_ng=0.1e-12, rg=1e6)
+                       nmos=model.Transistor(1e-3, 0.0), cg=1e-12, c_ng=0.1e-12, rg=model.Ladder.lumped(1e6))
     assert abs(amp.gate_divider()) == pytest.approx(1 / 1.1, rel=2e-3)
-    assert amp.rn() < replace(amp, c_ng=0.0, rg=math.inf).rn()
-    assert replace(amp, rf=5e5).rn() < amp.rn()
-    assert replace(amp, rg=math.inf).loss() == pytest.approx(0.0, abs=1e-9)
+    feedback = model.Ladder.lumped(5e5)
+    assert amp.rn() < replace(amp, c_ng=0.0, rg=model.OPEN).rn()
+    assert replace(amp, rf=feedback).rn() < amp.rn()
+    assert replace(amp, rg=model.OPEN).loss() == pytest.approx(0.0, abs=1e-9)
     assert amp.loss() > 0
-    assert replace(amp, rf=5e5).loss() > amp.loss()
+    assert replace(amp, rf=feedback).loss() > amp.loss()
 
 
 def test_lumped_quantities_are_read_back():
@@ -108,6 +109,29 @@ def test_garbled_operating_point_fails(text, message):
         smallsignal.read_values(text)
 
 
+def test_sheet_resistance_is_read_from_the_model_card():
+    text = ("sheet m.xa.m1\n BSIM4v5 models\n      model    xa:nlowvt_model.22\n\n        rsh    465.775\n\n"
+            "@m.xa.m1[gm] = 2e-4\n")
+    assert smallsignal.read_values(text) == {"sheet m.xa.m1": 465.775, "@m.xa.m1[gm]": 2e-4}
+    with pytest.raises(smallsignal.OpDataError, match="unreadable model line"):
+        smallsignal.read_values("rsh 465.775\n")
+    with pytest.raises(smallsignal.OpDataError, match="unreadable model line"):
+        smallsignal.read_values("sheet m.xa.m1\nrsh four\n")
+
+
+def test_diffusion_resistance_degenerates_gm():
+    leaf = netlist.flatten(*netlist.parse("xa xo xi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\n"))[0]
+    data = {"gm": 1e-3, "gds": 1e-4, "gmbs": 2e-4, "nrs": 0.1, "nrd": 0.1, "rsh": 100.0, "id": 1e-4,
+            "cgg": 0.0, "cgso": 0.0, "cgdo": 0.0, "cgbo": 0.0, "cgd": 0.0, "cdg": 0.0, "cdd": 0.0,
+            "capbd": 0.0, "capbs": 0.0}
+    classify = {"xi": "xi", "xo": "xo"}.get
+    gate, drain, source, bulk, device = smallsignal.mosfet(leaf, data, classify)
+    assert (gate, drain, source, bulk) == ("xi", "xo", None, None)
+    # 10 ohm each side: 1 + 1.2e-3 * 10 + 1e-4 * 20
+    assert device.gm == pytest.approx(1e-3 / 1.014)
+    assert device.gds == pytest.approx(1e-4 / 1.014)
+
+
 def test_missing_operating_point_value_fails():
     leaves = netlist.flatten(*netlist.parse("gm xo 0 xi 0 2m\nc1 xi 0 5p\n"))
     wanted = smallsignal.queries(leaves, smallsignal.Nodes())
@@ -127,25 +151,43 @@ def test_resistor_chain_is_merged():
     text = ("r1 xi n1 100k\nr2 n1 n2 200k\nr3 n2 xo 200k\nr4 ng n3 1meg\nr5 n3 nb 1meg\n"
             "m1 nb nb 0 0 nmodel\n")
     leaves = netlist.flatten(*netlist.parse(text))
-    resistors = [(leaf.nodes[0], leaf.nodes[1], float(leaf.value.replace("k", "e3").replace("meg", "e6")), 1e-15)
+    resistors = [(leaf.nodes[0], leaf.nodes[1], float(leaf.value.replace("k", "e3").replace("meg", "e6")), 1e-15, 2e-15)
                  for leaf in leaves if leaf.kind == "r"]
-    chains = smallsignal.merged_resistors(leaves, resistors, {"xi", "xo", "ng"})
-    found = sorted((sorted((chain.start, chain.end)), chain.resistance, round(chain.capacitance * 1e15, 9),
-                    sorted(chain.inner)) for chain in chains)
-    assert found == [(["nb", "ng"], 2e6, 2.0, ["n3"]), (["xi", "xo"], 5e5, 3.0, ["n1", "n2"])]
+    chains = {chain.nodes[0]: chain for chain in smallsignal.merged_resistors(leaves, resistors, {"xi", "xo", "ng"})}
+    assert sorted(chains) == ["ng", "xi"]
+    assert chains["xi"].nodes == ["xi", "n1", "n2", "xo"]
+    assert chains["xi"].resistances == [1e5, 2e5, 2e5]
+    assert chains["xi"].capacitances == pytest.approx([1e-15, 3e-15, 3e-15, 2e-15])
+    assert chains["ng"].nodes == ["ng", "n3", "nb"]
+    ladder = chains["xi"].ladder("xo")
+    assert ladder.resistances == (2e5, 2e5, 1e5) and ladder.capacitances[0] == pytest.approx(2e-15)
 
 
-def test_rc_line_limits():
-    inward, through = model.rc_line(1e6, 1e-21)
-    assert inward == pytest.approx(1e-6, rel=1e-6) and through == pytest.approx(1e-6, rel=1e-6)
-    # a short line leaves half its capacitance at each end
-    inward, through = model.rc_line(1e5, 10e-15)
-    assert (inward - through).imag == pytest.approx(OMEGA * 5e-15, rel=1e-3)
-    # a long line looks like sqrt(jwC/R) from either end, and passes little through
-    inward, through = model.rc_line(1e7, 100e-15)
-    assert abs(inward) == pytest.approx(math.sqrt(OMEGA * 100e-15 / 1e7), rel=1e-3)
-    assert abs(through) < 0.05 * abs(inward)
-    assert model.rc_line(math.inf, 1e-15) == (0.0, 0.0)
+def uniform_line(resistance, capacitance):
+    """Input and transfer admittance of a uniform RC line, by hand."""
+    theta = np.sqrt(1j * OMEGA * resistance * capacitance)
+    return theta / (resistance * np.tanh(theta)), theta / (resistance * np.sinh(theta))
+
+
+def test_ladder_two_port():
+    # one segment with half of its capacitance at each end is its own pi network
+    y11, y12, y22 = model.Ladder((1e5,), (5e-15, 5e-15)).two_port()
+    assert y12 == pytest.approx(-1e-5)
+    assert y11 == pytest.approx(1e-5 + 1j * OMEGA * 5e-15)
+    assert y22 == pytest.approx(y11)
+
+    # many fine segments approach the uniform line, which passes little at this length
+    count = 400
+    shunts = (50e-15 / count,) + (100e-15 / count,) * (count - 1) + (50e-15 / count,)
+    y11, y12, _ = model.Ladder((1e7 / count,) * count, shunts).two_port()
+    inward, through = uniform_line(1e7, 100e-15)
+    assert y11 == pytest.approx(inward, rel=1e-3)
+    assert -y12 == pytest.approx(through, rel=1e-3)
+    assert abs(y12) < 0.05 * abs(y11)
+
+    assert model.OPEN.two_port() == (0.0, 0.0, 0.0)
+    assert model.OPEN.resistance == math.inf
+    assert model.Ladder((1e5, 2e5), (0, 0, 0)).reversed().resistances == (2e5, 1e5)
 
 
 def test_leeson_floor_and_resonator_corner():

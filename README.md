@@ -54,7 +54,7 @@ The figures below come from the CI run of commit 5d7c04a (.ci/run on a clean clo
 | startup_buffer | at most 20 us | 0 us | every corner | met |
 | stability_amp | at least 45 deg | 100.8 deg | tt | met |
 | stability_buffer | at least 45 deg | no figure | every corner | pending: the buffer keeps no negative-feedback loop |
-| model_rn | at most 15 % | not built | | pending |
+| model_rn | at most 15 % | 0.43 % | ss_cold | met |
 | rn_0v8 (project) | at least 180 ohm | 429.7 ohm | ss_cold, 0.8 V | met |
 | rn_vddio (project) | at least 180 ohm | 358.4 ohm | ss_cold, VDDIO 1.98 V | met |
 | sustain (project) | at least 0 ohm | 38.3 ohm | ff_hot, 0.8 V, 1.98 V, R_S 10 ohm | met |
@@ -79,6 +79,18 @@ From the rn bench (probe current between XI and XO at 39 MHz, C0 of 1.5 pF acros
 
 The rows at 0.5 and 0.45 V hold at tt only. The corner crossings (signoff/sopxo_crossings.toml, in CI) give at least 250.1 ohm, at sf_cold and 0.6 V, and 294.2 ohm at 0.6 V (303.1 ohm at 0.8 V) for fast devices with high passives at 70 C and VDDIO 1.62 V. doc/crossings.md adds the whole oscillator at every crossing, both ends of both supplies and both crystals (`make crossings`, extracted, not in CI), which gives 200 cycles and 46.0 to 54.4 % everywhere.
 
+### Model
+
+sopxo.model computes R_N at 39 MHz from the operating point of the same netlist that the rn bench runs: both devices' gm, gds and capacitances, Rf and RG as the ladders of their poly segments, the diffusion resistances, the divider of CG and the nMOS gate, C1, C2, C_P and C0 (doc/model.md). Without gds, Rf and the device capacitances it is the specification's formula. The model bench (`signoff sim signoff/sopxo.toml model --corner tt`) prints the model's R_N, the rn bench's R_N on the same extracted netlist and their difference, and the model's estimates of the start-up time constant, the running amplitude, the amplifier's noise at XO and the phase noise. doc/datasheet.md holds the figures of every corner. The specification's formula on the same gm and capacitances reads 21 to 42 % high, because it leaves out the output conductance.
+
+| Corner | R_N, model (ohm) | R_N, transistors (ohm) | Error | start-up time constant, R_S 60 ohm (us, estimate) | phase noise at 1, 10, 100 kHz (dBc/Hz, estimate) |
+|---|---|---|---|---|---|
+| tt | 459.7 | 458.3 | 0.31 % | 27.8 | -131.3, -146.3, -153.9 |
+| ss_cold | 361.9 | 360.3 | 0.43 % | 36.8 | -133.8, -148.7, -156.1 |
+| ff_hot | 442.4 | 441.6 | 0.18 % | 29.1 | -127.6, -144.6, -152.4 |
+
+The planted faults are tests/faults/gate_coupling_from_xo.patch and tests/faults/load_cap_decimal.patch (circuit slips, caught by rn_0v6, the second one also moving the model's R_N to about a fifth) and tests/faults/amp_nmos_not_lvt.patch (a layout slip caught by LVS).
+
 ### Blocks
 
 Each drawn block has its own configuration with its area and one row on the block alone, all SIGNOFF PASS in the same CI run, with zero DRC errors and an LVS match.
@@ -94,7 +106,7 @@ The drawings are in doc/layout_sopxo_amp.png, doc/layout_sopxo_bias.png, doc/lay
 
 ### Chosen sizes
 
-The amplifier sweep (doc/sweep.md, `make sweep`, schematic, .op and .ac at 39 MHz) holds the mirror current fixed and sweeps the pMOS width. It chose 300 um of pfet_01v8_lvt at L 0.35 um (30 fingers of 10 um), where the lowest R_N over the three corners is within 3 % of its best. The nMOS current source is 24 um of nfet_01v8_lvt at L 0.5 um (6 fingers of 4 um), mirrored from a 2 um device fed from VDDIO through 160 kohm, about 90 uA at tt. The buffer's pair of 4 um a side sits on a tail of four 2 um units with loads of two units a side, and its gates are biased from NCM, a tap 13.6 kohm up the reference resistor. Its driver pMOS are 12.6 um wide, because at ss_cold they run in weak inversion and set the chains' mismatch. The square bench (doc/square.md, `make square`, schematic) gives 0.14 ns sigma of high time at tt and 0.48 ns at ss_cold over 30 seeds. Rf is 500 kohm, RG is 1 Mohm, C1 and C2 are 5 pF, CG is 1 pF and the buffer's coupling capacitors are 0.5 pF each. The reasons for each size are beside the devices in spice/.
+The amplifier sweep (doc/sweep.md, `make sweep`, schematic, .op and .ac at 39 MHz) holds the mirror current fixed and sweeps the pMOS width. It chose 300 um of pfet_01v8_lvt at L 0.35 um (30 fingers of 10 um), where the lowest R_N over the three corners (369 ohm, ss_cold) is within 6 % of the best in the sweep (392 ohm at 800 um) at less than half the width and gate capacitance. The model follows the same sweep within 0.1 %. The nMOS current source is 24 um of nfet_01v8_lvt at L 0.5 um (6 fingers of 4 um), mirrored from a 2 um device fed from VDDIO through 160 kohm, about 90 uA at tt. The buffer's pair of 4 um a side sits on a tail of four 2 um units with loads of two units a side, and its gates are biased from NCM, a tap 13.6 kohm up the reference resistor. Its driver pMOS are 12.6 um wide, because at ss_cold they run in weak inversion and set the chains' mismatch. The square bench (doc/square.md, `make square`, schematic) gives 0.14 ns sigma of high time at tt and 0.48 ns at ss_cold over 30 seeds. Rf is 500 kohm, RG is 1 Mohm, C1 and C2 are 5 pF, CG is 1 pF and the buffer's coupling capacitors are 0.5 pF each. The reasons for each size are beside the devices in spice/.
 
 The buffer draws about 17 uW at tt, over its 10 uW line in the architecture's budget, and the total of 73.2 uW stays under the plan's 90 uW.
 
@@ -108,6 +120,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 | startup | 1 | 14.2 s | 14.4 s | 15.3 s |
 | stability | 1 | 4.0 s | 4.2 s | 3.9 s |
 | devices | 1 | 1.2 s | 1.2 s | 1.1 s |
+| model | 1 (five ngspice runs) | 4.7 s | 4.5 s | 4.5 s |
 
 One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 1142 s of the CI run.
 
@@ -120,7 +133,7 @@ make          # osc bench at typical, prints the oscillator's figures
 make check    # pytest, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make sweep`, `make amplitude`, `make crossings`, `make square`, `make plain-stage` and `make osc-window` rerun the studies in doc/. They are not part of CI.
+`make sweep`, `make amplitude`, `make crossings`, `make square`, `make plain-stage` and `make osc-window` rerun the studies in doc/, and `make plots` draws the datasheet's plots. They are not part of CI. `make datasheet` rewrites the electrical-characteristics tables of doc/datasheet.md from the last `signoff run signoff/sopxo.toml` in build/.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, KLayout's Python module ($PYTHON_EXE) and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/sopxo.toml` judges every row of the specification and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason and best figure. CI (.ci/run) installs its Python packages, runs `make check`, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL or ERROR.
 
@@ -131,8 +144,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | spice/ | one subcircuit a file, and the top level |
 | benches/ | ngspice decks for the rows and studies (rn, osc, startup, stability, devices, amp, bias, buffer, shifter, square) |
 | layout/ | draw.py, which draws the four core blocks, and png.py for their pictures |
-| sopxo/ | measurement code (clock, settle, waves, runlog) and kit helpers |
+| sopxo/ | the model (model, smallsignal, netlist, modelbench), measurement code (clock, settle, waves, runlog) and kit helpers |
 | tests/ | pytest tests, with their netlists in tests/cases/ and the planted faults in tests/faults/ |
-| scripts/ | the sweep, amplitude, crossing, square, plain-stage and window studies |
+| scripts/ | the sweep, amplitude, crossing, square, plain-stage and window studies, the datasheet's plots and tables |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | porting note, design review and its reviews, failures, study results, layout pictures |
+| doc/ | datasheet, model reference, porting note, design review and its reviews, failures, study results, plots and layout pictures |
