@@ -48,12 +48,34 @@ def rows():
 
 
 def place(where):
-    corner, *pairs = where.split()
+    corner, *words = where.split()
     conditions = {}
-    for pair in pairs:
-        name, _, value = pair.partition("=")
-        conditions[name] = float(value)
+    for index, word in enumerate(words):
+        name, equals, value = word.partition("=")
+        if equals:
+            conditions[name] = float(value)
+        elif word == "sample" and index + 1 < len(words):
+            conditions["sample"] = float(words[index + 1])
+        elif not (index and words[index - 1] == "sample"):
+            raise CharacteristicsError(f"unreadable condition '{where}'")
     return corner, conditions
+
+
+def source(folder, bench):
+    """The netlists of a bench's runs, as read from their cells.spice."""
+    phrases = set()
+    decks = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+    if not decks:
+        raise CharacteristicsError(f"{folder}/spec/{bench}: no cells.spice")
+    for deck in decks:
+        cells = re.findall(r"^\* (\w+)(, extracted by Magic)?$", deck.read_text(), re.M)
+        extracted = sorted(name for name, mark in cells if mark)
+        schematic = sorted(name for name, mark in cells if not mark)
+        phrases.add("extracted " + ", ".join(name.removeprefix("sopxo_") for name in extracted)
+                    + ("; schematic " + ", ".join(name.removeprefix("sopxo_") for name in schematic) if schematic else ""))
+    if len(phrases) != 1:
+        raise CharacteristicsError(f"{folder}/spec/{bench}: the runs used different netlists")
+    return phrases.pop()
 
 
 def typical(entries):
@@ -82,7 +104,7 @@ def measured(folder):
                 value = float(record["value"])
             except ValueError:
                 raise CharacteristicsError(f"{path}: row {record['row']} at {record['where']} has no number")
-            by_row.setdefault(record["row"], []).append((place(record["where"]), value, record["netlist"]))
+            by_row.setdefault(record["row"], []).append((place(record["where"]), value))
     if not by_row:
         raise CharacteristicsError(f"{path}: empty")
     return by_row
@@ -106,14 +128,14 @@ def section(folder, commit):
              f"Figures from `signoff run signoff/sopxo.toml` in the CI run of commit {commit} on a clean clone. "
              "Each figure is the least or greatest over every corner, supply, crystal and mismatch sample that the "
              "row runs, and typical is the tt figure at 0.6 V, 1.8 V and R_S 60 ohm where the row has one. The "
-             "source column names the netlist of the run.", "",
+             "source column names the netlists of the bench's runs, as their cells.spice gives them.", "",
              "| Row | Condition | Limit | Min | Typ | Max | Unit | Where min, where max | Source |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, entries in by_row.items():
         if name not in spec:
             raise CharacteristicsError(f"values.csv names row {name}, which no configuration holds")
         row = spec[name]
-        values = [(where, value) for where, value, _ in entries]
+        values = entries
         low = min(values, key=lambda item: item[1])
         high = max(values, key=lambda item: item[1])
         middle = typical(values)
@@ -121,11 +143,11 @@ def section(folder, commit):
                              for bound in ("min", "max") if bound in row)
         if row.get("stretch"):
             limit += " (stretch)"
-        sources = sorted({netlist for *_, netlist in entries})
         about = row.get("about", "").replace("|", "\\|")
+        places = "every run" if low[1] == high[1] else f"{words(*low[0])}; {words(*high[0])}"
         lines.append(f"| {name} | {about} | {limit} | {low[1]:.4g} | "
                      f"{'' if middle is None else f'{middle:.4g}'} | {high[1]:.4g} | {row.get('unit', '')} | "
-                     f"{words(*low[0])}; {words(*high[0])} | {', '.join(sources)} |")
+                     f"{places} | {source(folder, row['figure'].split('.')[0])} |")
     missing = sorted(set(spec) - set(by_row))
     if missing:
         lines += ["", "Rows with no figure in this run: " + ", ".join(missing) + "."]

@@ -33,7 +33,7 @@ All capacitors are cap_mim_m3_1 in sopxo_caps, which is not drawn. The top level
 
 ## Results
 
-The figures below come from the CI run of commit 5d7c04a (.ci/run on a clean clone with an empty HOME), in which `signoff run signoff/sopxo.toml` simulated every row on the extracted netlists of sopxo_amp, sopxo_bias, sopxo_buffer and sopxo_shifter, with sopxo_caps and the clkbuf_4 load from their schematics. Extraction is capacitance only. The corners are the specification's: tt (27 C, VDDIO 1.8 V), ss_cold (0 C, res and cap high, VDDIO 1.62 V) and ff_hot (70 C, res and cap low, VDDIO 1.98 V), at 0.6 V core unless the row says otherwise. The osc bench preloads the crystal at its running current for each corner, supply pair and crystal (doc/amplitude.md). The verdict is SIGNOFF OPEN, and the misses below stand in signoff/pending with their reasons.
+The figures below come from the CI run of commit 1f5c7d3 (.ci/run on a clean clone with an empty HOME), in which `signoff run signoff/sopxo.toml` simulated every row on the extracted netlists of sopxo_amp, sopxo_bias, sopxo_buffer and sopxo_shifter, with sopxo_caps and the clkbuf_4 load from their schematics. Extraction is capacitance only. The corners are the specification's: tt (27 C, VDDIO 1.8 V), ss_cold (0 C, res and cap high, VDDIO 1.62 V) and ff_hot (70 C, res and cap low, VDDIO 1.98 V), at 0.6 V core unless the row says otherwise. The osc bench preloads the crystal at its running current for each corner, supply pair and crystal (doc/amplitude.md). The verdict is SIGNOFF OPEN, and the two items below that are not met stand in signoff/pending with their reasons. Because they stand there, `signoff run --release` was not tried. doc/datasheet.md gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Worst figure (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The rows at 0.5 and 0.45 V hold at tt only. The corner crossings (signoff/sopxo_
 
 ### Model
 
-sopxo.model computes R_N at 39 MHz from the operating point of the same netlist that the rn bench runs: both devices' gm, gds and capacitances, Rf and RG as the ladders of their poly segments, the diffusion resistances, the divider of CG and the nMOS gate, C1, C2, C_P and C0 (doc/model.md). Without gds, Rf and the device capacitances it is the specification's formula. The model bench (`signoff sim signoff/sopxo.toml model --corner tt`) prints the model's R_N, the rn bench's R_N on the same extracted netlist and their difference, and the model's estimates of the start-up time constant, the running amplitude, the amplifier's noise at XO and the phase noise. doc/datasheet.md holds the figures of every corner. The specification's formula on the same gm and capacitances reads 21 to 42 % high, because it leaves out the output conductance.
+sopxo.model computes R_N at 39 MHz from the operating point of the same netlist that the rn bench runs: both devices' gm, gds and capacitances, Rf and RG as the ladders of their poly segments, the diffusion resistances, the divider of CG and the nMOS gate, C1, C2, C_P and C0 (doc/model.md). Without gds, Rf and the device capacitances it is the specification's formula. The model bench (`signoff sim signoff/sopxo.toml model --corner tt`) prints the model's R_N, the rn bench's R_N on the same extracted netlist and their difference, and the model's estimates of the start-up time constant, the running amplitude, the amplifier's noise at XO and the phase noise. doc/datasheet.md holds the figures of every corner. The specification's formula on the same gm and capacitances reads 21 to 42 % high, because it leaves out the output conductance. The table is from the model bench in the CI run of commit 1f5c7d3, on the extracted netlists.
 
 | Corner | R_N, model (ohm) | R_N, transistors (ohm) | Error | start-up time constant, R_S 60 ohm (us, estimate) | phase noise at 1, 10, 100 kHz (dBc/Hz, estimate) |
 |---|---|---|---|---|---|
@@ -122,9 +122,9 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 | devices | 1 | 1.2 s | 1.2 s | 1.1 s |
 | model | 1 (five ngspice runs) | 4.7 s | 4.5 s | 4.5 s |
 
-One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 1142 s of the CI run.
+One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 942 s of the CI run, which includes the model bench at each corner.
 
-The whole of CI (package installs, 128 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1477 s of wall time on the clean clone of commit 5d7c04a. The verdicts were SIGNOFF OPEN for sopxo and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. A second clean-clone run on commit a1fe0c0, which changed only documents, gave the same verdicts and figures in 1293 s, and a third on 7386bc7, which changed only the study scripts' corner header, in 1295 s. That third clone sat outside the project's parent folder, so its lock check found no lock to compare and printed N/A.
+The whole of CI (package installs, 157 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1200 s of wall time on the clean clone of commit 1f5c7d3, and exited 0. The verdicts were SIGNOFF OPEN for sopxo, with both planted circuit faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings.
 
 ## Use
 

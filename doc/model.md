@@ -43,7 +43,7 @@ Every other net is taken as AC ground. A device, resistor or capacitor that reac
 
 ## Agreement with the transistors
 
-From the model bench at each corner on the extracted netlists (0.6 V core, the corner's VDDIO), with R_N of the transistors from the rn bench's deck on the same netlist.
+From the model bench at each corner on the extracted netlists (0.6 V core, the corner's VDDIO), with R_N of the transistors from the rn bench's deck on the same netlist. `signoff sim signoff/sopxo.toml model --corner CORNER` and the CI run of commit 1f5c7d3 give the same figures.
 
 | Corner | R_N, model (ohm) | R_N, transistors (ohm) | Error | gm at the pins (mS) | output conductance (uS) | C1, C2, C_P + C0 (pF) | NG over XI |
 |---|---|---|---|---|---|---|---|
