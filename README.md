@@ -120,7 +120,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 | startup | 1 | 14.2 s | 14.4 s | 15.3 s |
 | stability | 1 | 4.0 s | 4.2 s | 3.9 s |
 | devices | 1 | 1.2 s | 1.2 s | 1.1 s |
-| model | 1 (five ngspice runs) | 4.7 s | 4.5 s | 4.5 s |
+| model | 1 (five ngspice runs) | 6.0 s | 5.5 s | 5.6 s |
 
 One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 942 s of the CI run, which includes the model bench at each corner.
 
