@@ -173,7 +173,7 @@ def main(argv=None):
         figures["poly_noise_ratio"] = ratio
         corner = model.flicker_corner(*drain_noise(header, result.fingers, folder))
         figures.update(estimates(result.amp, figures["rn_model_ohm"], temp_c, vdd, result.noise_density, corner))
-    except (kit.SimulationError, netlist.NetlistError, smallsignal.OpDataError, runlog.RunLogError) as error:
+    except (kit.SimulationError, netlist.NetlistError, smallsignal.OpDataError, runlog.RunLogError, ValueError) as error:
         print(f"sopxo.modelbench: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -52,7 +52,7 @@ def queries(leaves, nodes):
     wanted = {}
     for leaf in leaves:
         # every resistor and capacitor, because chains of resistors reach the kept nodes through inner nets
-        if not kept.intersection(leaf.nodes) and not (is_poly(leaf) or is_mim(leaf) or leaf.kind in "rc"):
+        if not kept.intersection(leaf.nodes) and not (is_poly(leaf) or is_mim(leaf) or leaf.kind in ("r", "c")):
             continue
         if is_mosfet(leaf):
             device = element_name(leaf, "m" + leaf.kind)
