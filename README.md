@@ -124,7 +124,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 
 One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 942 s of the CI run, which includes the model bench at each corner.
 
-The whole of CI (package installs, 157 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1200 s of wall time on the clean clone of commit 1f5c7d3, and exited 0. The verdicts were SIGNOFF OPEN for sopxo, with both planted circuit faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings.
+The whole of CI (package installs, 157 pytest tests, `make layout`, and `signoff run` on the six configurations in signoff/) took 1200 s of wall time on the clean clone of commit 1f5c7d3, and exited 0. The verdicts were SIGNOFF OPEN for sopxo, with both planted circuit faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. A second clean-clone run on commit 9164e56, which changed only the model bench's error handling, gave the same verdicts and figures in 1322 s and exited 0. That clone sat outside the project's parent folder, so its lock check found no lock to compare and printed N/A.
 
 ## Use
 
