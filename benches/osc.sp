@@ -3,11 +3,26 @@ sopxo whole oscillator with the crystal preloaded
 .param rs=60
 .param preload=1
 .param ipre=0
+.param code=32
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vload vload 0 {vddio}
-xdut xi xo clk vdd vddio 0 sopxo
+xdut xi xo clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo
+
+* trim bits of the code, each from a vddio-level source through 1 kohm
+vtrim0 tin0 0 {vddio * (code - 2 * floor(code / 2))}
+vtrim1 tin1 0 {vddio * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 tin2 0 {vddio * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim3 tin3 0 {vddio * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim4 tin4 0 {vddio * (floor(code / 16) - 2 * floor(code / 32))}
+vtrim5 tin5 0 {vddio * floor(code / 32)}
+rtrim0 tin0 trim0 1k
+rtrim1 tin1 trim1 1k
+rtrim2 tin2 trim2 1k
+rtrim3 tin3 trim3 1k
+rtrim4 tin4 trim4 1k
+rtrim5 tin5 trim5 1k
 xload clk 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
 cout clkout 0 10f
 
@@ -26,18 +41,20 @@ rm m3 xo {rs}
 .include benches/osc_preload.spice
 bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, temper)) * max(0, 1 - time / 1p)
 
+.csparam crystal_rs={rs}
 .options method=trap
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vmot) i(vvdd) i(vvddio) v(vddio) v(xi)
-tran 50p 5.692u 0 50p
+tran 50p 6.718u 0 50p
 let clk = v(clk)
 let imot = i(vmot)
 let pwr = -v(vdd) * i(vvdd) - v(vddio) * i(vvddio)
 let vddio = v(vddio)
 let xi = v(xi)
+let pdrive = crystal_rs * imot * imot
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat clk imot pwr vddio xi
+wrdata osc.dat clk imot pwr vddio xi pdrive
 .endc
 .end

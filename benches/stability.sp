@@ -5,7 +5,8 @@ sopxo bias-loop stability
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vload vload 0 {vddio}
-xdut xi xo xf clk vdd vddio 0 sopxo_core
+xdut xi xo xf clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo_core
+.include benches/trim_middle.spice
 xload clk 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
 cout clkout 0 10f
 

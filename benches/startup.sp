@@ -5,7 +5,16 @@ sopxo start-up after a 10 us ramp of both supplies
 vvdd vdd 0 pwl(0 0 10u {vdd})
 vvddio vddio 0 pwl(0 0 10u {vddio})
 vload vload 0 pwl(0 0 10u {vddio})
-xdut xi xo clk vdd vddio 0 sopxo
+xdut xi xo clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo
+
+* trim at its middle code, 100000, through 1 kohm from sources that ramp with vddio
+vtrim5 tin5 0 pwl(0 0 10u {vddio})
+rtrim5 tin5 trim5 1k
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
 xload clk 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
 cout clkout 0 10f
 

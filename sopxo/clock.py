@@ -8,7 +8,7 @@ import numpy as np
 from sopxo import runlog
 from sopxo.waves import WaveformError, read_wrdata
 
-COLUMNS = ("clk", "imot", "pwr", "vddio")
+COLUMNS = ("clk", "imot", "pwr", "vddio", "pdrive")
 
 
 def crossing_time(time, signal, index, level):
@@ -113,14 +113,20 @@ def growth_resistance(time, imot, boundaries, lm):
     return 2 * lm * slope
 
 
-def measure_clock(columns, settle=20, cycles=200, lm=None):
+def frequency_offset(boundaries, nominal):
+    """Offset of the mean crystal frequency over the window from nominal, in ppm."""
+    frequency = (boundaries.size - 1) / (boundaries[-1] - boundaries[0])
+    return 1e6 * (frequency / nominal - 1)
+
+
+def measure_clock(columns, settle=20, cycles=200, lm=None, nominal=None):
     """All figures of the oscillator bench, as an ordered dict of name to value."""
     if settle < 1:
         raise WaveformError("at least one crystal cycle must be skipped, because the cycle boundaries "
                             "for counting can move up to one period before the window")
     if cycles < 1:
         raise WaveformError("the window must hold at least one crystal cycle")
-    time, clk, imot, pwr = (columns[name] for name in ("time", "clk", "imot", "pwr"))
+    time, clk, imot, pwr, pdrive = (columns[name] for name in ("time", "clk", "imot", "pwr", "pdrive"))
     vddio = float(np.median(columns["vddio"]))
     if vddio <= 0:
         raise WaveformError(f"vddio is {vddio:g} V, a positive supply is needed")
@@ -137,7 +143,10 @@ def measure_clock(columns, settle=20, cycles=200, lm=None):
         "duty_min_pct": 100 * duties.min(),
         "duty_max_pct": 100 * duties.max(),
         "power_uw": 1e6 * window_average(time, pwr, start, stop),
+        "drive_uw": 1e6 * window_average(time, pdrive, start, stop),
     }
+    if nominal is not None:
+        figures["freq_ppm"] = frequency_offset(boundaries, nominal)
     if lm is not None:
         figures["growth_ohm"] = growth_resistance(time, imot, boundaries, lm)
     return figures
@@ -151,11 +160,13 @@ def format_figure(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sopxo.clock",
-                                     description="CLK count, duty cycle, power and growth of the oscillator bench.")
+                                     description="CLK count, duty cycle, power, drive level, frequency and growth of the oscillator bench.")
     parser.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/osc.dat)")
     parser.add_argument("--settle", type=int, default=20, help="crystal cycles skipped before the window")
     parser.add_argument("--cycles", type=int, default=200, help="crystal cycles in the window")
     parser.add_argument("--lm", type=float, help="motional inductance [H], reports growth_ohm")
+    parser.add_argument("--nominal", type=float,
+                        help="crystal frequency at its rated load [Hz], reports freq_ppm")
     runlog.add_option(parser)
     arguments = parser.parse_args(argv)
 
@@ -169,7 +180,10 @@ def main(argv=None):
             raise WaveformError("no file given and SIGNOFF_DIR is not set")
         if arguments.lm is not None and not arguments.lm > 0:
             raise WaveformError(f"--lm must be positive, got {arguments.lm:g}")
-        figures = measure_clock(read_wrdata(path, COLUMNS), arguments.settle, arguments.cycles, arguments.lm)
+        if arguments.nominal is not None and not arguments.nominal > 0:
+            raise WaveformError(f"--nominal must be positive, got {arguments.nominal:g}")
+        figures = measure_clock(read_wrdata(path, COLUMNS), arguments.settle, arguments.cycles, arguments.lm,
+                                arguments.nominal)
     except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.clock: error: {error}", file=sys.stderr)
         return 2

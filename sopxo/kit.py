@@ -49,7 +49,7 @@ def header(corner, vdd=None, vddio=None, stdcells=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_buffer", "sopxo_shifter")
+CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_bank", "sopxo_buffer", "sopxo_shifter")
 
 
 def bench_body(name):

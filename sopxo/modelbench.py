@@ -20,6 +20,8 @@ def circuit(includes, bench="rn"):
     if TOP not in deck:
         raise kit.SimulationError(f"benches/{bench}.sp does not include spice/sopxo.spice")
     title, body = deck.split("\n", 1)
+    # the bench's own include files by absolute path, because the decks run in scratch folders
+    body = body.replace(".include benches/", f".include {kit.ROOT / 'benches'}/")
     return title, body.replace(TOP, "".join(f".include {path}\n" for path in includes).rstrip())
 
 

@@ -8,10 +8,10 @@ class WaveformError(ValueError):
     """A waveform file or signal that cannot be measured."""
 
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of column name to numpy array, time included.
+    Returns a dict of column name to numpy array, the scale (time unless given) included.
     """
     path = Path(path)
     if not path.is_file():
@@ -28,7 +28,7 @@ def read_wrdata(path, required=()):
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:
         raise WaveformError(f"{path}: duplicate columns {', '.join(duplicates)}")
-    missing = [name for name in dict.fromkeys(["time", *required]) if name not in names]
+    missing = [name for name in dict.fromkeys([scale, *required]) if name not in names]
     if missing:
         raise WaveformError(f"{path}: missing columns {', '.join(missing)} (header has {' '.join(names)})")
 
@@ -53,13 +53,13 @@ def read_wrdata(path, required=()):
     table = np.array(rows)
     columns = {name: table[:, index] for index, name in enumerate(names)}
 
-    # time axis
-    time = columns["time"]
-    backward = np.flatnonzero(np.diff(time) <= 0)
+    # scale
+    axis = columns[scale]
+    backward = np.flatnonzero(np.diff(axis) <= 0)
     if backward.size:
         row = backward[0] + 1
-        raise WaveformError(f"{path}: line {lines[row + 1][0]}: time does not increase "
-                            f"({time[row - 1]:g} s, then {time[row]:g} s)")
+        raise WaveformError(f"{path}: line {lines[row + 1][0]}: {scale} does not increase "
+                            f"({axis[row - 1]:g}, then {axis[row]:g})")
     return columns
 
 

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -49,16 +50,17 @@ def pulse_train(delay=0.37, duty=0.5, duties=None, skip=(), cycles=RECORD_CYCLES
     return edges
 
 
-def record(edges=None, cycles=RECORD_CYCLES, growth_ohm=0.0, pwr=None):
+def record(edges=None, cycles=RECORD_CYCLES, growth_ohm=0.0, pwr=None, rs=60.0, frequency=CRYSTAL):
     time = np.arange(round(cycles * PERIOD / STEP)) * STEP
     envelope = 2e-3 * np.exp(growth_ohm / (2 * LM) * (time - WINDOW_START))
-    imot = envelope * np.sin(2 * np.pi * (CRYSTAL * time - PHASE))
+    imot = envelope * np.sin(2 * np.pi * (frequency * time - PHASE))
     return {
         "time": time,
         "clk": clock_wave(time, pulse_train() if edges is None else edges),
         "imot": imot,
         "pwr": np.full_like(time, 120e-6) if pwr is None else pwr(time),
         "vddio": np.full_like(time, VDDIO),
+        "pdrive": rs * imot ** 2,
     }
 
 
@@ -187,6 +189,40 @@ def test_power_is_window_average():
     assert clock.measure_clock(columns)["power_uw"] == pytest.approx(expected, rel=1e-4)
 
 
+# drive level
+
+@pytest.mark.parametrize("rs", [10.0, 60.0])
+def test_drive_level_of_a_known_current(rs):
+    # 2 mA peak of sine through rs dissipates rs * (2 mA)^2 / 2
+    result = clock.measure_clock(record(rs=rs))
+    assert result["drive_uw"] == pytest.approx(1e6 * rs * 2e-3 ** 2 / 2, rel=1e-3)
+
+
+def test_drive_level_follows_the_window():
+    columns = record()
+    columns["pdrive"] = np.where(columns["time"] < WINDOW_START - PERIOD, 1.0, columns["pdrive"])
+    assert clock.measure_clock(columns)["drive_uw"] == pytest.approx(120, rel=1e-3)
+
+
+# frequency
+
+@pytest.mark.parametrize("offset_ppm", [40.0, -25.0, 0.0, 180.0])
+def test_frequency_offset_of_a_known_sine(offset_ppm):
+    frequency = CRYSTAL * (1 + offset_ppm * 1e-6)
+    columns = record(pulse_train(cycles=RECORD_CYCLES - 2), frequency=frequency)
+    result = clock.measure_clock(columns, nominal=CRYSTAL)
+    assert result["freq_ppm"] == pytest.approx(offset_ppm, abs=0.05)
+
+
+def test_frequency_offset_against_another_nominal():
+    result = clock.measure_clock(record(), nominal=CRYSTAL * (1 + 100e-6))
+    assert result["freq_ppm"] == pytest.approx(-100.0 / (1 + 100e-6), abs=0.05)
+
+
+def test_frequency_only_with_nominal():
+    assert "freq_ppm" not in figures()
+
+
 def test_window_average_of_a_ramp():
     time = np.array([0.0, 1.0, 3.0, 4.0])
     assert clock.window_average(time, 2 * time, 0.5, 3.5) == pytest.approx(4.0)
@@ -230,10 +266,24 @@ def test_cli_figures(osc_file, capsys):
     assert status == 0 and err == ""
     assert out.splitlines()[0] == "clk_cycles = 200"
     result = parse(out)
-    assert list(result) == ["clk_cycles", "duty_min_pct", "duty_max_pct", "power_uw"]
+    assert list(result) == ["clk_cycles", "duty_min_pct", "duty_max_pct", "power_uw", "drive_uw"]
     assert result["duty_min_pct"] == pytest.approx(47, abs=1e-4)
     assert result["duty_max_pct"] == pytest.approx(53, abs=1e-4)
     assert result["power_uw"] == pytest.approx(120, rel=1e-5)
+    # the envelope grows as exp(growth / (2 LM) t), so the power over the window is up by (e^aT - 1) / aT
+    rate = 90.0 / LM * (WINDOW_STOP - WINDOW_START)
+    assert result["drive_uw"] == pytest.approx(120 * math.expm1(rate) / rate, rel=1e-3)
+
+
+def test_cli_frequency(osc_file, capsys):
+    status, out, _ = run([osc_file, "--nominal", CRYSTAL * (1 - 50e-6)], capsys)
+    assert status == 0
+    assert parse(out)["freq_ppm"] == pytest.approx(50.0 / (1 - 50e-6), abs=0.05)
+
+
+def test_cli_bad_nominal(osc_file, capsys):
+    status, out, err = run([osc_file, "--nominal", 0], capsys)
+    assert status == 2 and out == "" and "--nominal" in err
 
 
 def test_cli_growth_and_window(osc_file, capsys):
@@ -282,17 +332,19 @@ def test_cli_bad_lm(osc_file, capsys):
 
 
 SMALL_FILE = """\
- time clk imot pwr vddio
- 0e-9 0 -1e-3 1e-4 1.8
- 1e-9 0 1e-3 1e-4 1.8
- 2e-9 1.8 -1e-3 1e-4 1.8
+ time clk imot pwr vddio pdrive
+ 0e-9 0 -1e-3 1e-4 1.8 6e-5
+ 1e-9 0 1e-3 1e-4 1.8 6e-5
+ 2e-9 1.8 -1e-3 1e-4 1.8 6e-5
 """
 
 
 @pytest.mark.parametrize("text, message", [
     (SMALL_FILE.replace(" pwr", ""), "missing columns pwr"),
-    (SMALL_FILE.replace("1e-3 1e-4 1.8\n 2e-9", "1e-3 1.8\n 2e-9"), "line 3 has 4 fields"),
-    (SMALL_FILE.replace(" 1.8\n 2e-9 1.8", " 1.8\n 2e-9 1.8V"), "not a number"),
+    (SMALL_FILE.replace(" pdrive", ""), "missing columns pdrive"),
+    (SMALL_FILE.replace("1e-3 1e-4 1.8 6e-5\n 2e-9", "1e-3 1.8 6e-5\n 2e-9"), "line 3 has 5 fields"),
+    (SMALL_FILE.replace(" 6e-5\n 2e-9", " nan\n 2e-9"), "not finite"),
+    (SMALL_FILE.replace(" 6e-5\n 2e-9 1.8", " 6e-5\n 2e-9 1.8V"), "not a number"),
     (SMALL_FILE.replace(" 2e-9", " 0.5e-9"), "time does not increase"),
 ])
 def test_cli_rejects_bad_files(tmp_path, capsys, text, message):

@@ -19,6 +19,7 @@ def bench_on(case, tmp_path, **params):
     include = ".include spice/sopxo.spice"
     assert include in deck
     deck = deck.replace(include, f".include {kit.ROOT / 'tests' / 'cases' / case}")
+    deck = deck.replace(".include benches/", f".include {kit.ROOT / 'benches'}/")
     overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
     title, body = deck.split("\n", 1)
     deck = f"{title}\n.param vdd=0.6\n.param vddio=1.8\n{body.replace('.control', overrides + '.control', 1)}"

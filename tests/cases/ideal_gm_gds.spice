@@ -1,6 +1,6 @@
 * ideal transconductor with a known output conductance, for the model
 .param gm=2m gds=0.2m c1=6p c2=6p cp=0.4p
-.subckt sopxo XI XO CLK VDD VDDIO VSS
+.subckt sopxo XI XO CLK VDD VDDIO VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 gm XO VSS XI VSS {gm}
 rds XO VSS {1 / gds}
 c1 XI VSS {c1}
