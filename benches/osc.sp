@@ -4,6 +4,7 @@ sopxo whole oscillator with the crystal preloaded
 .param preload=1
 .param ipre=0
 .param code=32
+.param cycles=200
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
@@ -42,11 +43,13 @@ rm m3 xo {rs}
 bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, temper)) * max(0, 1 - time / 1p)
 
 .csparam crystal_rs={rs}
+* 60 settling cycles, the measured ones and two to spare
+.csparam tstop={(60 + cycles + 2) / 39e6}
 .options method=trap
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vmot) i(vvdd) i(vvddio) v(vddio) v(xi)
-tran 50p 6.718u 0 50p
+tran 50p $&tstop 0 50p
 let clk = v(clk)
 let imot = i(vmot)
 let pwr = -v(vdd) * i(vvdd) - v(vddio) * i(vvddio)

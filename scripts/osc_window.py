@@ -26,7 +26,7 @@ WORKDIR = kit.ROOT / "build" / "osc_window"
 def run(case):
     corner_name, vdd, vddio, rs = case
     body = kit.bench_body("osc").replace(".options method=trap", f".param rs={rs}\n.param preload=0.7\n.options method=trap")
-    body = body.replace("tran 50p 6.718u 0 50p", f"tran 50p {STOP * 1e6:g}u 0 50p")
+    body = body.replace("tran 50p $&tstop 0 50p", f"tran 50p {STOP * 1e6:g}u 0 50p")
     deck = "* sustain window\n" + kit.header(kit.corners()[corner_name], vdd=vdd, vddio=vddio, stdcells=True) + body + ".end\n"
     folder = kit.run(deck, WORKDIR)[1]
     columns = read_wrdata(folder / "osc.dat", ("imot", "xi"))
