@@ -126,11 +126,11 @@ def words(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def data_file(result, name, columns):
+def data_file(result, name, columns, scale="time"):
     files = sorted(result["folder"].glob(f"*/{name}"))
     if len(files) != 1:
         raise PlotError(f"{result['folder']}: {len(files)} files {name}, exactly one is needed")
-    return read_wrdata(files[0], columns)
+    return read_wrdata(files[0], columns, scale=scale)
 
 
 def supplies(corner):
@@ -318,9 +318,40 @@ def noise_plot():
     return results, figures
 
 
+# trim curve
+
+TRIM_FIGURES = ["trim_range_model_ppm", "trim_range_ppm", "trim_range_error_pct", "load_model_pf", "load_pf"]
+
+
+def trim_plot(results):
+    """Frequency offset against trim code from the model benches' runs, the model's curve over the
+    trim bench's points."""
+    figures, curves = {}, {}
+    for corner in CORNERS:
+        figures[corner] = {name: reading(results[corner], {}, name) for name in TRIM_FIGURES}
+        curves[corner] = data_file(results[corner], "trim_model.dat", ["offset_model", "offset"], scale="code")
+        print(f"trim {corner}: " + " ".join(f"{name}={value:.5g}" for name, value in figures[corner].items()), flush=True)
+    used = shared_netlist(results.values())
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        code = curves[corner]["code"]
+        axes.plot(code, curves[corner]["offset"], "o", ms=2.5, mfc="none", mew=0.7, color=COLOURS[corner],
+                  label=f"{corner}, trim bench")
+        axes.plot(code, curves[corner]["offset_model"], "-", lw=1, color=COLOURS[corner], label=f"{corner}, model")
+    axes.axhline(0, color="0.5", lw=0.6)
+    axes.set(xlabel="trim code", ylabel="offset from 4 pF load (ppm)", title="Frequency offset against trim code")
+    axes.legend(fontsize=7, ncol=3, loc="upper right")
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"model bench, {used}", fontsize=5.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "plot_trim.png")
+    return results, figures
+
+
 # generated table
 
-def write_table(rn, clk, startup, noise):
+def write_table(rn, clk, startup, noise, trimmed):
     rn_results, rn_values = rn
     vddio = {corner: f"{supplies(corner)[1]:g} V" for corner in CORNERS}
     lines = [
@@ -336,6 +367,8 @@ def write_table(rn, clk, startup, noise):
         f"at its running current, the last {CLK_CYCLES} cycles of the run | {shared_netlist(run[0] for run in clk.values())} |",
         f"| plot_startup.png | startup | {', '.join(CORNERS)} | both supplies ramped over {1e6 * RAMP_END:g} us to "
         f"VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, crystal at rest, 30 us run | {shared_netlist(run[0] for run in startup.values())} |",
+        f"| plot_trim.png | model | {', '.join(CORNERS)} | VDD {supplies('tt')[0]:g} V, every trim code, no board "
+        f"capacitance | {shared_netlist(trimmed[0].values())} |",
         "", "layout_sopxo_core.png places the drawings of the four blocks side by side (layout_sopxo_amp.png, "
         "layout_sopxo_bias.png, layout_sopxo_buffer.png and layout_sopxo_shifter.png). Each is scaled to its own "
         "frame, so the blocks are not drawn to a common scale.",
@@ -378,6 +411,18 @@ def write_table(rn, clk, startup, noise):
                          f"{values['estimate_flicker_corner_khz']:.0f} | "
                          + " | ".join(f"{values[f'estimate_pn_{offset}k_rs{rs}_dbc']:.1f}" for offset in (1, 10, 100))
                          + " |")
+    trim_results, trim_figures = trimmed
+    lines += ["", "## Trim curve", "",
+              "plot_trim.png comes from the model bench at each corner. The points are the trim bench's run on the "
+              "same netlist, and the curve is the model's, combined bit by bit from the operating points at the "
+              "lowest and the top code. The offset is the crystal's from its frequency at a 4 pF load, and the "
+              "load at the middle code is in series form.", "",
+              "| Corner | Range, model (ppm) | Range, transistors (ppm) | Error (%) | Load at code 32, model (pF) | "
+              "Load at code 32, transistors (pF) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        values = trim_figures[corner]
+        lines.append(f"| {corner} | {values['trim_range_model_ppm']:.2f} | {values['trim_range_ppm']:.2f} | "
+                     f"{values['trim_range_error_pct']:.2f} | {values['load_model_pf']:.4f} | {values['load_pf']:.4f} |")
     (DOC / "plots.md").write_text("\n".join(lines) + "\n")
     print("wrote doc/plots.md", flush=True)
 
@@ -388,8 +433,9 @@ def main():
         clk = clk_plot()
         startup = startup_plot()
         noise = noise_plot()
+        trimmed = trim_plot(noise[0])
         layout_plot()
-        write_table(rn, clk, startup, noise)
+        write_table(rn, clk, startup, noise, trimmed)
     except (PlotError, WaveformError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

@@ -78,6 +78,29 @@ class Ladder:
 OPEN = Ladder()
 
 
+@dataclass(frozen=True)
+class Plate:
+    """Bottom plate of a group of load-trim units: c_pin to its pin, g and c to AC ground.
+
+    bit is the trim bit whose switch holds the plate, or None for a plate that no bit switches.
+    g and c are those of one state, the switch on or off, from the operating point at that state.
+    """
+    name: str
+    pin: str
+    c_pin: float
+    g: float = 0.0
+    c: float = 0.0
+    bit: int | None = None
+
+    def to_ground(self, f=F0):
+        return self.g + 2j * math.pi * f * self.c
+
+    def branch(self, f=F0):
+        """Admittance that the plate adds to its pin when nothing else reaches the plate."""
+        units, ground = 2j * math.pi * f * self.c_pin, self.to_ground(f)
+        return units * ground / (units + ground)
+
+
 @dataclass
 class Pierce:
     """The amplifier between XI and XO, with the nMOS gate NG coupled from XI.
@@ -102,11 +125,17 @@ class Pierce:
     rg: Ladder = OPEN
     g1: float = 0.0
     g2: float = 0.0
+    plates: tuple = ()
+    links: tuple = ()
+
+    def index(self):
+        return {"xi": 0, "xo": 1, "ng": 2, **{plate.name: 3 + number for number, plate in enumerate(self.plates)}}
 
     def nodal(self, f=F0):
-        """Admittance matrix of XI, XO and NG."""
+        """Admittance matrix of XI, XO, NG and the trim plates."""
         jw = 2j * math.pi * f
-        y = np.zeros((3, 3), complex)
+        index = self.index()
+        y = np.zeros((len(index), len(index)), complex)
         xi, xo, ng = 0, 1, 2
 
         # passives
@@ -137,14 +166,22 @@ class Pierce:
             y[gate, xo] -= jw * device.c_gd
             y[xo, gate] += device.gm - jw * device.c_dg
             y[xo, xo] += device.gds + jw * device.c_dd
+
+        # trim plates, each in series with its units, and any capacitance that joins a plate elsewhere
+        for plate in self.plates:
+            branch(index[plate.pin], index[plate.name], jw * plate.c_pin)
+            branch(index[plate.name], None, plate.to_ground(f))
+        for a, b, capacitance in self.links:
+            branch(index[a], index[b], jw * capacitance)
         return y
 
     def pins(self, f=F0):
-        """Two-port admittance at XI and XO, with NG eliminated."""
+        """Two-port admittance at XI and XO, with NG and the plates eliminated (Kron reduction)."""
         y = self.nodal(f)
-        if y[2, 2] == 0:
+        inner = [node for node in range(2, len(y)) if y[node, node] != 0]
+        if not inner:
             return y[:2, :2]
-        return y[:2, :2] - np.outer(y[:2, 2], y[2, :2]) / y[2, 2]
+        return y[:2, :2] - y[:2, inner] @ np.linalg.solve(y[np.ix_(inner, inner)], y[inner, :2])
 
     def impedance(self, f=F0):
         """Impedance that the motional branch sees between XI and XO."""
@@ -174,6 +211,24 @@ class Pierce:
         (y11, y12), (y21, y22) = self.pins(f)
         return {"gm": (y21 - y12).real, "c1": (y11 + y12).imag / w, "c2": (y22 + y12).imag / w,
                 "cp": -y12.imag / w, "go": (y22 + y12).real}
+
+
+def at_code(low, top, code):
+    """The amplifier at a trim code, from the operating points at the lowest and the top code.
+
+    Each switched plate is taken as it is at the top code where the code sets its bit, and as at the
+    lowest code elsewhere, so a plate must depend on its own bit alone.
+    """
+    if [(plate.name, plate.pin, plate.bit) for plate in low.plates] != [(plate.name, plate.pin, plate.bit) for plate in top.plates]:
+        raise ValueError("the lowest and the top code have different trim plates")
+    plates = []
+    for off, on in zip(low.plates, top.plates):
+        if not math.isclose(off.c_pin, on.c_pin, rel_tol=1e-3):
+            raise ValueError(f"plate {off.name} has {off.c_pin:.4g} F to its pin at the lowest code and {on.c_pin:.4g} F at the top")
+        if off.bit is None and not np.isclose(off.to_ground(), on.to_ground(), rtol=1e-2):
+            raise ValueError(f"plate {off.name} changes with the code, and no trim bit switches it")
+        plates.append(on if off.bit is not None and code >> off.bit & 1 else off)
+    return replace(low, plates=tuple(plates))
 
 
 def compression(x):

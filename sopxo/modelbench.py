@@ -1,17 +1,24 @@
-"""Model bench: the model's R_N against the rn bench on the same netlist, and the model's estimates."""
+"""Model bench: the model's R_N and trim range against the rn and trim benches on the same netlist, and the
+model's estimates."""
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sopxo import kit, model, netlist, runlog, smallsignal
+import numpy as np
+
+from sopxo import kit, model, netlist, runlog, smallsignal, trim
+from sopxo.waves import read_wrdata, write_wrdata
 
 LM = 5.55427e-3
 CRYSTALS = (60, 10)
 OFFSETS = (1e3, 10e3, 100e3)
 TOP = ".include spice/sopxo.spice"
+BITS = 6
+TRIM_SOURCE = re.compile(r"^vtrim(\d) (tin\d) 0 0$", re.M)
 
 
 def circuit(includes, bench="rn"):
@@ -36,14 +43,13 @@ def flat_circuit(netlists, body):
     return netlist.flatten(top, subcircuits)
 
 
-def operating_point(title, body, wanted, folder):
+def operating_point(title, body, wanted, folder, noise=True):
     """One run: the operating point with every queried value, then .noise at XO."""
     lines = smallsignal.control_lines(wanted)
-    control = "\n".join([".control", "set num_threads=1", "op", *lines,
-                         # sparse solver, because KLU breaks .noise
-                         "option sparse",
-                         f"noise v(xo) iprobe lin 1 {model.F0} {model.F0}", "setplot noise1",
-                         "let density = onoise_spectrum", 'echo "xo_noise = $&density"', ".endc", ".end"])
+    # sparse solver, because KLU breaks .noise
+    noise_lines = ["option sparse", f"noise v(xo) iprobe lin 1 {model.F0} {model.F0}", "setplot noise1",
+                   "let density = onoise_spectrum", 'echo "xo_noise = $&density"']
+    control = "\n".join([".control", "set num_threads=1", "op", *lines, *(noise_lines if noise else []), ".endc", ".end"])
     circuit_part = body.split(".control")[0]
     output, run_folder = kit.run(f"{title}\n{circuit_part}\n{control}\n", folder)
     runlog.check_text(output, run_folder)
@@ -117,6 +123,38 @@ def estimates(amp, rn, temp_c, vdd, noise_density, corner):
     return figures
 
 
+def set_code(body, code):
+    """The trim bench's circuit with its trim sources set to a code."""
+    bits = sorted(int(bit) for bit, _ in TRIM_SOURCE.findall(body))
+    if bits != list(range(BITS)):
+        raise kit.SimulationError(f"benches/trim.sp must hold the trim sources vtrim0 to vtrim{BITS - 1} at 0 V")
+
+    def source(match):
+        return f"vtrim{match[1]} {match[2]} 0 {{vddio}}" if code >> int(match[1]) & 1 else match[0]
+
+    return TRIM_SOURCE.sub(source, body)
+
+
+def trim_ends(title, body, netlists, folder, nodes):
+    """The model at the lowest code, every bit off, and at the top code, every bit on."""
+    ends = []
+    for code in (0, trim.CODES - 1):
+        circuit_part = set_code(body.split(".control")[0], code)
+        leaves = flat_circuit(netlists, circuit_part)
+        wanted = smallsignal.queries(leaves, nodes)
+        output = operating_point(title, circuit_part, wanted, folder, noise=False)
+        ends.append(smallsignal.pierce(leaves, smallsignal.read_values(output), wanted, nodes))
+    return ends
+
+
+def trim_bench(title, body, folder):
+    """Reactance and R_N at every code from the trim bench's own run."""
+    output, run_folder = kit.run(f"{title}\n{body}", folder)
+    runlog.check_text(output, run_folder)
+    columns = read_wrdata(run_folder / "trim.dat", ("rn", "x"), scale="code")
+    return columns["code"], columns["rn"], columns["x"]
+
+
 @dataclass
 class Result:
     amp: model.Pierce
@@ -149,9 +187,35 @@ def run(header, netlists, folder, nodes=smallsignal.Nodes()):
                "model_c1_pf": lumped["c1"] * 1e12, "model_c2_pf": lumped["c2"] * 1e12,
                "model_cp_pf": lumped["cp"] * 1e12, "model_gate_divider": abs(amp.gate_divider()),
                "model_rf_kohm": amp.rf.resistance / 1e3,
-               "model_rn_published_ohm": model.rn_published(lumped["gm"], lumped["c1"], lumped["c2"], lumped["cp"])}
+               "model_rn_published_ohm": model.rn_published(lumped["gm"], lumped["c1"], lumped["c2"], lumped["cp"]),
+               "load_model_pf": 1e12 * trim.load_capacitance(amp.impedance().imag), "load_pf": kit.figure(output, "load_pf")}
     poly = [leaf for leaf in leaves if smallsignal.is_poly(leaf) and nodes.xi in leaf.nodes[:2]]
     return Result(amp, groups, figures, kit.figure(op_output, "xo_noise") ** 2, poly[0] if poly else None)
+
+
+def trim_run(header, netlists, folder, nodes=smallsignal.Nodes()):
+    """The model's trim curve, combined from the lowest and the top code, beside the trim bench's on the
+    same netlists; the figures and the curves by code, which also go to trim_model.dat."""
+    folder = Path(folder)
+    netlists = [Path(path) for path in netlists]
+    title, body = circuit([Path(header)] + netlists, bench="trim")
+    low, top = trim_ends(title, body, netlists, folder, nodes)
+    if all(plate.bit is None for plate in low.plates):
+        raise kit.SimulationError("no trim bit switches a plate, so the model has no trim curve")
+
+    codes = np.arange(trim.CODES)
+    impedance = np.array([model.at_code(low, top, code).impedance() for code in codes])
+    bench_codes, bench_rn, bench_x = trim_bench(title, body, folder)
+    range_model = trim.trim_figures(codes, -impedance.real, impedance.imag)["trim_range_ppm"]
+    range_bench = trim.trim_figures(bench_codes, bench_rn, bench_x)["trim_range_ppm"]
+    load, bench_load = trim.load_capacitance(impedance.imag), trim.load_capacitance(bench_x)
+    curves = {"code": codes, "offset_model": trim.offset_ppm(load), "offset": trim.offset_ppm(bench_load),
+              "load_model": 1e12 * load, "load": 1e12 * bench_load}
+    write_wrdata(folder / "trim_model.dat", curves)
+    figures = {"trim_range_model_ppm": range_model, "trim_range_ppm": range_bench,
+               "trim_range_error_pct": 100 * abs(range_model - range_bench) / abs(range_bench),
+               "load_model_combined_pf": curves["load_model"][trim.CODES // 2]}
+    return figures, curves
 
 
 def main(argv=None):
@@ -165,8 +229,10 @@ def main(argv=None):
         print(f"sopxo.modelbench: error: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        result = run(header, [cells, kit.ROOT / "spice" / "sopxo.spice"], folder)
+        netlists = [cells, kit.ROOT / "spice" / "sopxo.spice"]
+        result = run(header, netlists, folder)
         figures = result.figures
+        figures.update(trim_run(header, netlists, folder)[0])
         if result.feedback_resistor is None:
             raise kit.SimulationError("no poly resistor reaches XI, so the resistor noise check has nothing to run")
         ratio = poly_noise_ratio(header, result.feedback_resistor, temp_c, folder)

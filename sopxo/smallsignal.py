@@ -1,10 +1,11 @@
 """The model's parameters from an ngspice operating point of the netlist that the benches run."""
 import math
 import re
+from collections import Counter
 from dataclasses import dataclass, field
 
 from sopxo import netlist
-from sopxo.model import F0, Ladder, Pierce, Transistor
+from sopxo.model import F0, Ladder, Pierce, Plate, Transistor
 
 MOSFET = ("id", "vgs", "vds", "vbs", "gm", "gds", "gmbs", "nrs", "nrd", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,6 +25,7 @@ class Nodes:
     ng: str = "xdut.xcore.ng"
     coupled: tuple = ("xdut.xcore.ba", "xdut.xcore.bb")
     shunt: str = "c0"
+    trim: tuple = tuple(f"trim{bit}" for bit in range(6))
 
     def kept(self):
         return {self.xi, self.xo, self.ng, *self.coupled}
@@ -46,9 +48,31 @@ def is_poly(leaf):
     return leaf.kind.startswith("sky130_fd_pr__res_")
 
 
-def queries(leaves, nodes):
-    """Operating-point expressions for every element that touches a kept node."""
+def is_passive(leaf):
+    return leaf.kind in ("c", "r") or is_mim(leaf) or is_poly(leaf)
+
+
+def plates(leaves, nodes):
+    """Trim plates: nets that a capacitor joins to XI or XO, other than kept nets, nets that a
+    voltage source holds, the static trim inputs and the inner nets of resistor chains."""
     kept = nodes.kept()
+    held = {netlist.GROUND, *nodes.trim} | {node for leaf in leaves if leaf.kind == "v" for node in leaf.nodes}
+    resistors = Counter(node for leaf in leaves if leaf.kind == "r" or is_poly(leaf) for node in leaf.nodes[:2])
+    active = {node for leaf in leaves if not is_passive(leaf) for node in leaf.nodes}
+    found = set()
+    for leaf in leaves:
+        if not (is_mim(leaf) or leaf.kind == "c") or leaf.name == nodes.shunt and not leaf.path:
+            continue
+        for pin, other in (leaf.nodes[:2], leaf.nodes[1::-1]):
+            inner = resistors[other] == 2 and other not in active
+            if pin in (nodes.xi, nodes.xo) and other not in kept | held and not inner:
+                found.add(other)
+    return found
+
+
+def queries(leaves, nodes):
+    """Operating-point expressions for every element that touches a kept node or a trim plate."""
+    kept = nodes.kept() | plates(leaves, nodes)
     wanted = {}
     for leaf in leaves:
         # every resistor and capacitor, because chains of resistors reach the kept nodes through inner nets
@@ -137,6 +161,8 @@ class Collected:
     nmos: Transistor = field(default_factory=lambda: Transistor(0.0, 0.0))
     c0: float = 0.0
     fingers: dict = field(default_factory=lambda: {"pmos": [], "nmos": []})
+    shunts: list = field(default_factory=list)
+    gates: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -178,7 +204,7 @@ def mosfet(leaf, data, classify):
 
 
 def collect(leaves, values, wanted, nodes):
-    kept = nodes.kept()
+    kept = nodes.kept() | plates(leaves, nodes)
 
     def classify(node):
         return node if node in kept else None
@@ -204,7 +230,9 @@ def collect(leaves, values, wanted, nodes):
             elif gate is not None and drain is None:
                 found.caps.append((gate, netlist.GROUND, device.c_gg))
             elif gate is None and drain is not None:
-                found.caps.append((drain, netlist.GROUND, device.c_dd))
+                # a switch or a holder, by its channel and its drain's capacitance to AC ground
+                found.shunts.append((drain, device.gds, device.c_dd))
+                found.gates.setdefault(drain, set()).add(leaf.nodes[1])
             else:
                 raise OpDataError(f"{leaf.full_name}: gate {gate} and drain {drain} are not an amplifier device")
         elif is_mim(leaf) or leaf.kind == "c":
@@ -269,7 +297,8 @@ def fingers(leaves, values, wanted, nodes=Nodes()):
 def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
     """The model's amplifier from the operating point of the netlist."""
     found = collect(leaves, values, wanted, nodes)
-    kept = nodes.kept()
+    bank = plates(leaves, nodes)
+    kept = nodes.kept() | bank
     jw = 2j * math.pi * f
     chains = merged_resistors(leaves, found.resistors, kept)
 
@@ -290,6 +319,8 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
         return pairs.get(tuple(sorted((a, b), key=str)), 0.0)
 
     shunt = {node: jw * cap(node, None) for node in kept}
+    for node, conductance, capacitance in found.shunts:
+        shunt[node] += conductance + jw * capacitance
     ladders = {}
     for chain in chains:
         ends = tuple(sorted({node for node in (chain.nodes[0], chain.nodes[-1]) if node in kept}))
@@ -313,14 +344,30 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
             shunt[pin] += coupling * rest / (coupling + rest)
 
     for a, b in pairs:
-        if {a, b} & set(nodes.coupled) or a is None or b is None:
+        if {a, b} & set(nodes.coupled) or a is None or b is None or {a, b} & bank:
             continue
         if {a, b} not in ({nodes.xi, nodes.xo}, {nodes.xi, nodes.ng}, {nodes.ng, nodes.xo}):
             raise OpDataError(f"a capacitor joins {a} and {b}, and the model has no view of it")
 
+    # each plate hangs from the pin that holds most of its capacitance
     w = 2 * math.pi * f
+    names = {nodes.xi: "xi", nodes.xo: "xo", nodes.ng: "ng", **{plate: plate for plate in bank}}
+    bits = {net: bit for bit, net in enumerate(nodes.trim)}
+    units, links = [], []
+    for plate in sorted(bank):
+        pin = max((nodes.xi, nodes.xo), key=lambda candidate: cap(plate, candidate))
+        switched = sorted({bits[gate] for gate in found.gates.get(plate, ()) if gate in bits})
+        if len(switched) > 1:
+            raise OpDataError(f"plate {plate} is switched by trim bits {switched}, and the model takes each plate from one bit")
+        units.append(Plate(plate, names[pin], cap(plate, pin), shunt[plate].real, shunt[plate].imag / w,
+                           switched[0] if switched else None))
+        for other in (nodes.xi, nodes.xo, nodes.ng, *bank):
+            if other != pin and other != plate and (other not in bank or other > plate) and cap(plate, other):
+                links.append((plate, names[other], cap(plate, other)))
+
     return Pierce(c1=shunt[nodes.xi].imag / w, c2=shunt[nodes.xo].imag / w, cp=cap(nodes.xi, nodes.xo), c0=found.c0,
                   rf=ladders.get(tuple(sorted((nodes.xi, nodes.xo))), Ladder()),
                   pmos=found.pmos, nmos=found.nmos, cg=cap(nodes.xi, nodes.ng),
                   c_ng=shunt[nodes.ng].imag / w, c_ng_xo=cap(nodes.ng, nodes.xo),
-                  rg=ladders.get((nodes.ng,), Ladder()), g1=shunt[nodes.xi].real, g2=shunt[nodes.xo].real)
+                  rg=ladders.get((nodes.ng,), Ladder()), g1=shunt[nodes.xi].real, g2=shunt[nodes.xo].real,
+                  plates=tuple(units), links=tuple(links))

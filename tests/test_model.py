@@ -5,7 +5,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sopxo import kit, model, modelbench, netlist, smallsignal
+from sopxo import kit, model, modelbench, netlist, smallsignal, trim
+from sopxo.waves import read_wrdata
 
 CASES = kit.ROOT / "tests" / "cases"
 OMEGA = 2 * math.pi * model.F0
@@ -226,3 +227,155 @@ def test_running_point_holds_xo_inside_the_rails():
     assert xi == pytest.approx(0.3 / abs(model.driven(amp, model.running_amplitude(amp, 60.0, 27.0), 27.0).xo_over_xi()))
     assert model.running_point(replace(amp, pmos=model.Transistor(1e-6, 0.0, id=1e-7),
                                        nmos=model.Transistor(0.0, 0.0, id=1e-7)), 60.0, 27.0, 0.6) is None
+
+
+# load-trim bank
+
+def with_plates(gm, c1, c2, cp, *plates):
+    """R_N and series-form load of a transconductor whose pins carry plates (pin, units, resistance,
+    capacitance to ground), from the node equations by hand."""
+    y = {"xi": 1j * OMEGA * c1, "xo": 1j * OMEGA * c2}
+    for pin, units, resistance, to_ground in plates:
+        series, ground = 1j * OMEGA * units, 1 / resistance + 1j * OMEGA * to_ground
+        y[pin] += series * ground / (series + ground)
+    y3 = 1j * OMEGA * cp
+    z = (y["xi"] + y["xo"] + gm) / (y["xi"] * y["xo"] + y3 * (y["xi"] + y["xo"] + gm))
+    return -z.real, -1 / (OMEGA * z.imag)
+
+
+def write_header(tmp_path, text=".param vdd=0.6\n.param vddio=1.8\n", **params):
+    header = tmp_path / "header.spice"
+    header.write_text(text + "".join(f".param {name}={value}\n" for name, value in params.items()))
+    return header
+
+
+PLATES = [
+    {"cua": 1e-12, "rsa": 4e3, "cba": 0.2e-12, "cub": 0.3e-12, "rsb": 10e3, "cbb": 0.05e-12},
+    {"cua": 0.3e-12, "rsa": 10e3, "cba": 0.05e-12, "cub": 1e-12, "rsb": 4e3, "cbb": 0.2e-12},
+]
+
+
+@pytest.mark.parametrize("params", PLATES)
+def test_plate_branch_follows_node_equations(tmp_path, params):
+    result = modelbench.run(write_header(tmp_path, **params), [CASES / "ideal_bank.spice"], tmp_path)
+    plates = [("xi", params["cua"], params["rsa"], params["cba"]), ("xo", params["cub"], params["rsb"], params["cbb"])]
+    rn, load = with_plates(2e-3, 5e-12, 5e-12, 1.9e-12, *plates)
+    assert result.figures["rn_model_ohm"] == pytest.approx(rn, rel=1e-6)
+    assert result.figures["rn_ohm"] == pytest.approx(rn, rel=1e-3)
+    assert result.figures["load_model_pf"] == pytest.approx(1e12 * load, rel=1e-6)
+    assert result.figures["load_pf"] == pytest.approx(1e12 * load, rel=1e-3)
+    assert [plate.pin for plate in result.amp.plates] == ["xi", "xo"]
+    for plate, (_, units, resistance, to_ground) in zip(result.amp.plates, plates):
+        assert (plate.c_pin, 1 / plate.g, plate.c) == pytest.approx((units, resistance, to_ground))
+    assert result.amp.c1 == pytest.approx(5e-12)
+
+    # a plate taken as grounded, or with its switch resistance doubled, is far off
+    grounded = with_plates(2e-3, 5e-12 + params["cua"], 5e-12 + params["cub"], 1.9e-12)
+    doubled = with_plates(2e-3, 5e-12, 5e-12, 1.9e-12, ("xi", params["cua"], 2 * params["rsa"], params["cba"]), plates[1])
+    for other in (grounded, doubled):
+        assert abs(other[0] - rn) > 0.01 * rn and abs(other[1] - load) > 0.005 * load
+
+
+def test_plate_branch_in_series():
+    plate = model.Plate("pa", "xi", 1e-12, g=1 / 4e3, c=0.2e-12)
+    units, ground = 1j * OMEGA * 1e-12, 1 / 4e3 + 1j * OMEGA * 0.2e-12
+    assert plate.branch() == pytest.approx(units * ground / (units + ground), rel=1e-12)
+    amp = model.Pierce(c1=5e-12, c2=5e-12, cp=0.4e-12, c0=1.5e-12, pmos=model.Transistor(2e-3, 0.0), plates=(plate,))
+    alone = model.Pierce(c1=5e-12, c2=5e-12, cp=0.4e-12, c0=1.5e-12, pmos=model.Transistor(2e-3, 0.0))
+    expected = alone.pins()
+    expected[0, 0] += plate.branch()
+    assert amp.pins() == pytest.approx(expected, rel=1e-12)
+
+
+def test_extracted_plates_with_couplings(tmp_path):
+    result = modelbench.run(write_header(tmp_path), [CASES / "extracted_bank.spice"], tmp_path)
+    first, second = "xdut.xbank.net_1_5_0", "xdut.xbank.net_2_7_0"
+
+    # each plate hangs from the pin with the larger capacitance, whichever pin that is
+    assert [(plate.name, plate.pin, plate.c_pin) for plate in result.amp.plates] == [(first, "xi", 1e-12), (second, "xo", 1e-12)]
+    assert [plate.c for plate in result.amp.plates] == pytest.approx([30e-15, 25e-15])
+    assert sorted(result.amp.links) == [(first, second, 80e-15), (first, "xo", 60e-15), (second, "xi", 40e-15)]
+
+    assert result.figures["rn_model_ohm"] == pytest.approx(result.figures["rn_ohm"], rel=1e-5)
+    assert result.figures["load_model_pf"] == pytest.approx(result.figures["load_pf"], rel=1e-5)
+    uncoupled = replace(result.amp, links=())
+    assert abs(uncoupled.rn() - result.figures["rn_ohm"]) > 0.01 * result.figures["rn_ohm"]
+
+
+def test_trim_range_of_a_known_bank(tmp_path):
+    header = write_header(tmp_path, kit.header(kit.corners()["tt"]))
+    figures, curves = modelbench.trim_run(header, [CASES / "switched_bank.spice"], tmp_path)
+
+    # ideal switches on 100 fF units, which leave out the 2 % that the switches' parasitics take
+    ideal = np.array([with_plates(2e-3, 5e-12 + code * 100e-15, 5e-12, 1.9e-12)[1] for code in range(64)])
+    known = trim.offset_ppm(ideal[0]) - trim.offset_ppm(ideal[-1])
+    assert figures["trim_range_model_ppm"] == pytest.approx(known, rel=0.03)
+    assert figures["trim_range_ppm"] == pytest.approx(known, rel=0.03)
+    assert figures["trim_range_error_pct"] < 0.05
+    assert np.diff(curves["load_model"]) == pytest.approx(1e12 * np.diff(ideal), rel=0.03)
+    assert np.max(np.abs(curves["offset_model"] - curves["offset"])) < 0.05
+    written = read_wrdata(tmp_path / "trim_model.dat", ("offset_model", "offset"), scale="code")
+    assert written["offset_model"] == pytest.approx(curves["offset_model"], rel=1e-6)
+
+
+def plate(name, bit, g, c):
+    return model.Plate(name, "xi", 100e-15, g=g, c=c, bit=bit)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_code_takes_each_plate_from_its_own_bit(first, second):
+    low = model.Pierce(c1=5e-12, c2=5e-12, cp=0.0, c0=1.5e-12, pmos=model.Transistor(2e-3, 0.0),
+                       plates=(plate("pa", first, 1e-6, 5e-15), plate("pb", second, 1e-6, 9e-15)))
+    top = replace(low, plates=(plate("pa", first, 1e-2, 1e-15), plate("pb", second, 2e-3, 3e-15)))
+    for code in range(4):
+        chosen = model.at_code(low, top, code).plates
+        assert chosen[0] == (top if code >> first & 1 else low).plates[0]
+        assert chosen[1] == (top if code >> second & 1 else low).plates[1]
+
+
+def test_ends_with_other_plates_fail():
+    low = model.Pierce(c1=5e-12, c2=5e-12, cp=0.0, c0=1.5e-12, plates=(plate("pa", 0, 1e-6, 5e-15),))
+    with pytest.raises(ValueError, match="different trim plates"):
+        model.at_code(low, replace(low, plates=(plate("pb", 0, 1e-2, 1e-15),)), 1)
+    with pytest.raises(ValueError, match="no trim bit switches it"):
+        unswitched = replace(low, plates=(plate("pa", None, 1e-6, 5e-15),))
+        model.at_code(unswitched, replace(low, plates=(plate("pa", None, 1e-2, 1e-15),)), 1)
+
+
+def fake_values(wanted):
+    return {expression: 1e-15 for group in wanted.values() for expression in group.values()}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cu xi pa 1p\nd1 pa 0 dmodel\n", "no view"),
+    ("cu xi pa 1p\nr1 pa xo 1k\n", "a resistor joins"),
+    ("cu xi pa 1p\nm1 pa xo 0 0 nmodel\n", "no view"),
+    ("v1 vdd 0 0.6\ncu xi pa 1p\nxs pa trim0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+     "xh pa trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4\n", "switched by trim bits"),
+    ("cu xi pa 1p\nxs pa xi 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "not an amplifier device"),
+])
+def test_plate_the_model_cannot_see_fails(text, message):
+    leaves = netlist.flatten(*netlist.parse("c1 xi 0 5p\n" + text))
+    wanted = smallsignal.queries(leaves, smallsignal.Nodes())
+    with pytest.raises(smallsignal.OpDataError, match=message):
+        smallsignal.pierce(leaves, fake_values(wanted), wanted)
+
+
+def test_plates_are_found_by_structure():
+    text = ("v1 vdd 0 0.6\nc1 xi 0 5p\ncw xi vdd 10f\nc0 xi xo 1.5p\ncu xi pa 1p\ncv xo pb 1p\nrs pb 0 1k\n"
+            "r1 xi n1 100k\nr2 n1 xo 100k\ncr xi n1 2f\nct xo trim2 0.1f\nrt trim2 0 1k\n")
+    leaves = netlist.flatten(*netlist.parse(text))
+    assert smallsignal.plates(leaves, smallsignal.Nodes()) == {"pa", "pb"}
+
+
+def test_trim_without_a_bank_fails(tmp_path):
+    with pytest.raises(kit.SimulationError, match="no trim bit switches a plate"):
+        modelbench.trim_run(write_header(tmp_path), [CASES / "ideal_gm_gds.spice"], tmp_path)
+
+
+def test_trim_bench_without_its_sources_fails():
+    body = (kit.ROOT / "benches" / "trim.sp").read_text().replace("vtrim3 tin3 0 0", "vtrim3 tin3 0 1.8")
+    with pytest.raises(kit.SimulationError, match="vtrim0 to vtrim5"):
+        modelbench.set_code(body, 5)
+    assert "vtrim0 tin0 0 {vddio}" in modelbench.set_code((kit.ROOT / "benches" / "trim.sp").read_text(), 5)
+    assert "vtrim1 tin1 0 0\n" in modelbench.set_code((kit.ROOT / "benches" / "trim.sp").read_text(), 5)

@@ -81,7 +81,7 @@ The rows at 0.5 and 0.45 V hold at tt only. The corner crossings (signoff/sopxo_
 
 ### Model
 
-sopxo.model computes R_N at 39 MHz from the operating point of the same netlist that the rn bench runs: both devices' gm, gds and capacitances, Rf and RG as the ladders of their poly segments, the diffusion resistances, the divider of CG and the nMOS gate, C1, C2, C_P and C0 (doc/model.md). Without gds, Rf and the device capacitances it is the specification's formula. The model bench (`signoff sim signoff/sopxo.toml model --corner tt`) prints the model's R_N, the rn bench's R_N on the same extracted netlist and their difference, and the model's estimates of the start-up time constant, the running amplitude, the amplifier's noise at XO and the phase noise. doc/datasheet.md holds the figures of every corner. The specification's formula on the same gm and capacitances reads 21 to 42 % high, because it leaves out the output conductance. The table is from the model bench in the CI run of commit 1f5c7d3, on the extracted netlists.
+sopxo.model computes R_N at 39 MHz from the operating point of the same netlist that the rn bench runs: both devices' gm, gds and capacitances, Rf and RG as the ladders of their poly segments, the diffusion resistances, the divider of CG and the nMOS gate, C1, C2, C_P and C0 (doc/model.md). Without gds, Rf and the device capacitances it is the specification's formula. The model bench (`signoff sim signoff/sopxo.toml model --corner tt`) prints the model's R_N, the rn bench's R_N on the same extracted netlist and their difference, and the model's estimates of the start-up time constant, the running amplitude, the amplifier's noise at XO and the phase noise. The model also takes the load-trim bank's plates from the operating points at codes 0 and 63 and gives the load and frequency offset at every code, and the bench prints its trim range beside the trim bench's on the same netlist (within 0.11 % at tt, ss_cold and ff_hot, schematic bank, doc/plot_trim.png). doc/datasheet.md holds the figures of every corner. The specification's formula on the same gm and capacitances reads 21 to 42 % high, because it leaves out the output conductance. The table is from the model bench in the CI run of commit 1f5c7d3, on the extracted netlists.
 
 | Corner | R_N, model (ohm) | R_N, transistors (ohm) | Error | start-up time constant, R_S 60 ohm (us, estimate) | phase noise at 1, 10, 100 kHz (dBc/Hz, estimate) |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER` on 8 cores,
 | startup | 1 | 14.2 s | 14.4 s | 15.3 s |
 | stability | 1 | 4.0 s | 4.2 s | 3.9 s |
 | devices | 1 | 1.2 s | 1.2 s | 1.1 s |
-| model | 1 (five ngspice runs) | 6.0 s | 5.5 s | 5.6 s |
+| model | 1 (eight ngspice runs) | 20.0 s | 18.6 s | 15.1 s |
 
 One osc run takes about 2 minutes of CPU on the extracted netlists, against 48 s on the schematic. `signoff run` makes 70 of them (28 at tt, 26 at ss_cold, 16 at ff_hot), and its spec check took 942 s of the CI run, which includes the model bench at each corner.
 
