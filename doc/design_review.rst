@@ -67,7 +67,7 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - 11
      - growth_ohm read from the XI voltage mixes bias settling with crystal growth, and a preload that depends only on supply and crystal can exceed the real amplitude at ss_cold.
      - high
-     - growth_ohm is fitted to the envelope of the motional current, and the preload depends on corner and both supplies. The window still starts after 20 cycles. A study with settles of 20, 400 and 700 cycles (doc/osc_window.md, schematic) gives 88.5, 54.1 and 45.4 ohm at ss_cold, 0.6 V, 1.62 V, R_S 60 ohm, and 39.5, 32.8 and 29.7 ohm at ff_hot, 0.8 V, 1.98 V, R_S 10 ohm, the least margin of the row. The 20-cycle figure is therefore high by 10 to 43 ohm, from the bias still settling and the amplitude growing, but in no case does the growth change sign, so the sustain runs keep their settle.
+     - growth_ohm is fitted to the envelope of the motional current, and the preload depends on corner and both supplies. The window then started after 20 cycles, and now starts after 60, once the buffer couplings have settled (doc/failures.md). A study with settles of 20, 400 and 700 cycles (doc/osc_window.md, schematic) gives 88.5, 54.1 and 45.4 ohm at ss_cold, 0.6 V, 1.62 V, R_S 60 ohm, and 39.5, 32.8 and 29.7 ohm at ff_hot, 0.8 V, 1.98 V, R_S 10 ohm, the least margin of the row. The 20-cycle figure is therefore high by 10 to 43 ohm, from the bias still settling and the amplitude growing, but in no case does the growth change sign, so the 60-cycle settle is kept for the sustain runs too.
      - Row sustain; ``make osc-window`` (not in CI).
    * - 12
      - A plain first inverter in the squaring buffer, biased at its trip point, idles near 10 nA at ss_cold, 0.6 V and cannot swing its output across the next trip point, so CLK stops.
@@ -207,8 +207,8 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - R6
      - The buffer keeps no negative-feedback loop, so the locked row stability_buffer can never get a figure and blocks a release.
      - low
-     - No substitute figure is printed. The row stays in signoff/pending with the reason of finding B5, for a decision on the locked row.
-     - signoff/pending.
+     - No substitute figure is printed. The row stood in signoff/pending with the reason of finding B5 until the locked limits dropped it, for the same reason.
+     - The locked limits (no stability_buffer row).
    * - L1
      - The mirror diode xmd is drawn in sopxo_bias with end dummies, apart from its copies (the amplifier's nMOS in sopxo_amp, the buffer's tail and load-bias units in sopxo_buffer), so a threshold gradient across the core adds to the mirror ratio. The architecture asks for the diode among its copies or in a common-centroid pair with a matched unit.
      - medium

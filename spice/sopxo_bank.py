@@ -16,8 +16,9 @@ def bank():
              "",
              "* unit capacitors",
              "* 25 fF of cap_mim_m3_1, 3.385 um square with the kit's 0.15 um edge growth",
-             "* every bit is made of alike units, so each code step is one unit less the residue of an off one",
-             "* and the bank is monotonic whatever the units' parasitics"]
+             "* Each bit has one switch and one holder whatever its width, so an off plate's residue does not scale",
+             "* with the bit: the carries into the upper bits step by about 1.6 units, and the bank stays monotonic",
+             "* only while that residue is positive."]
     for side, pin in PINS.items():
         for bit in range(6):
             for unit in range(2 ** bit):
@@ -36,7 +37,10 @@ def bank():
               "* An off unit's plate would float on the switch junction and pump itself up on the pin's swing.",
               "* A weak pMOS whose gate is the same bit holds it at vdd, so every junction stays reverse-biased,",
               "* and it is off with its unit on, so it draws no current. L 4 um gives 0.4 to 12 Mohm across corners,",
-              "* far above an 800 fF unit's 5 kohm at 39 MHz, and settles the largest plate within 10 us."]
+              "* far above an 800 fF unit's 5 kohm at 39 MHz. A plate just opened recharges through its holder in",
+              "* 60 to 200 us at ss_cold, so the code is set before the oscillator starts.",
+              "* At 0.8 V with R_S 10 ohm the pin swings past both rails and the off plates' junctions conduct",
+              "* at the peaks by up to about 0.3 V, which costs a few ohm of series loss."]
     for side in PINS:
         for bit in range(6):
             lines.append(f"xh{side.lower()}{bit} P{side}{bit} T{bit} VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 "

@@ -3,8 +3,8 @@
 sopxo is a 39 MHz Pierce crystal-oscillator macro in SKY130 for a battery-powered sensor-node chip. Its amplifier runs from a core rail of 0.6 to 0.8 V, and its bias reference and CLK output from a 1.8 V I/O rail (1.62 to 1.98 V). The specification also sets R_N at 0.5 V and, as a stretch figure, at 0.45 V, both at typical only. The amplifier is a CMOS inverter with split DC bias, sized by the width sweep of the published method, and it shows at least 180 ohm of negative resistance at every corner. A squaring buffer that compares XI with XO, and a level shifter with a set-reset latch, turn the crystal sine into CLK.
 
 ```
-              C1 5 pF              C2 5 pF
-               |                    |
+              C1 5 pF              C2 5 pF       each 4.18 pF fixed (sopxo_caps) and 0 to 1.58 pF
+               |                    |              switched in 25 fF steps (sopxo_bank, TRIM[5:0])
  crystal XI ---+---[ sopxo_amp ]---+--- XO crystal
                |   pMOS gate on XI  |
                |   nMOS gate on NG  |
@@ -19,7 +19,7 @@ sopxo is a 39 MHz Pierce crystal-oscillator macro in SKY130 for a battery-powere
                                        aligner                  (VDDIO domain)
 ```
 
-All capacitors are cap_mim_m3_1 in sopxo_caps, which is not drawn. The top level sopxo (spice/sopxo.spice) adds estimated wire loads on the nets between blocks, because the top level is not drawn either. The four other blocks are drawn by layout/draw.py and every row runs on their extracted netlists.
+The load capacitors C1 and C2 are each a fixed MIM part in sopxo_caps and a bank of 63 alike 25 fF MIM units in sopxo_bank, switched to VSS in binary-weighted groups by nfet_01v8 switches whose gates are the TRIM bits at VDDIO level. The middle code (TRIM = 100000) gives the specification's 5 pF on each pin, and the specification's rows run at that code. An off unit's plate is held near VDD by a weak pMOS, so its junctions stay reverse-biased over the pin's swing at 0.6 V. At 0.8 V with R_S 10 ohm the pin swings past both rails, and the junctions conduct at the peaks (finding T11 in doc/design_review.rst). The code is static: it is set before the oscillator starts, and a change while running steps both pins (finding T10). sopxo_caps (C1 and C2's fixed parts, CG and the buffer couplings) is not drawn. The top level sopxo (spice/sopxo.spice) adds estimated wire loads on the nets between blocks, because the top level is not drawn either. The other five blocks, the bank among them, are drawn by layout/draw.py and every row runs on their extracted netlists.
 
 ## Ports
 
@@ -30,6 +30,7 @@ All capacitors are cap_mim_m3_1 in sopxo_caps, which is not drawn. The top level
 | VDD | core | amplifier and squaring buffer, 0.6 to 0.8 V |
 | VDDIO | I/O | reference current, level shifter and CLK driver, 1.62 to 1.98 V |
 | VSS | | ground and the one substrate tie |
+| TRIM0 to TRIM5 | I/O | load-trim code, binary, TRIM5 the most significant bit; 100000 gives 5 pF per pin |
 
 ## Results
 
@@ -129,9 +130,12 @@ The whole of CI (package installs, 157 pytest tests, `make layout`, and `signoff
 ## Use
 
 ```
-make          # osc bench at typical, prints the oscillator's figures
+make          # packages, layout, then one osc run (tt, 0.6 V, 1.8 V, R_S 60 ohm, middle code) with its figures
+make sim-tt   # every bench at tt, mismatch samples included
 make check    # pytest, the layout, then signoff run on each configuration in signoff/
 ```
+
+Both `make` and `make check` install the Python packages they import (numpy, scipy, matplotlib, pytest) and draw the blocks before anything simulates them, so they run on a fresh clone.
 
 `make sweep`, `make amplitude`, `make crossings`, `make square`, `make plain-stage` and `make osc-window` rerun the studies in doc/, and `make plots` draws the datasheet's plots. They are not part of CI. `make datasheet` rewrites the electrical-characteristics tables of doc/datasheet.md from the last `signoff run signoff/sopxo.toml` in build/.
 
@@ -141,10 +145,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a file, and the top level |
-| benches/ | ngspice decks for the rows and studies (rn, osc, startup, stability, devices, amp, bias, buffer, shifter, square) |
-| layout/ | draw.py, which draws the four core blocks, and png.py for their pictures |
-| sopxo/ | the model (model, smallsignal, netlist, modelbench), measurement code (clock, settle, waves, runlog) and kit helpers |
+| spice/ | one subcircuit a file, the top level, and sopxo_bank.py, which writes the bank's netlist |
+| benches/ | ngspice decks for the rows and studies (rn, trim, osc, startup, stability, devices, amp, bias, buffer, shifter, square) |
+| layout/ | draw.py, which draws the four core blocks and the load-trim bank, and png.py for their pictures |
+| sopxo/ | the model (model, smallsignal, netlist, modelbench), measurement code (clock, trim, settle, waves, runlog) and kit helpers |
 | tests/ | pytest tests, with their netlists in tests/cases/ and the planted faults in tests/faults/ |
 | scripts/ | the sweep, amplitude, crossing, square, plain-stage and window studies, the datasheet's plots and tables |
 | signoff/ | the configurations, the locked limits and the pending list |
