@@ -9,7 +9,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
+    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABEL = 5
 METALS = ["li", "met1", "met2", "met3"]
@@ -667,7 +667,155 @@ def sopxo_shifter(layout):
     return cell
 
 
-BLOCKS = [sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter]
+# load-trim bank: 8 x 8 places a pin, 63 units and a dummy
+# capm 3.385 um square as the netlist's units, under met4 and over its met3 plate
+# the plate reaches 0.14 um beyond the capm at the sides and top and 0.45 um below, where its via2 stands 0.17 um clear of the capm
+# (Magic grows a via2 by 0.04 um before its 0.1 um to the capm)
+# the gaps of 1.515 um across and 1.815 um up keep every other plate at least 1.34 um from a capm, Magic's rule
+UNIT = 3.385
+BANK_PITCH = (4.9, 5.2)
+BANK_TRACK = 0.6
+# bits of the whole columns, "m" for the two middle columns that share bits 0 to 3
+BANK_COLUMNS = [4, 5, 5, "m", "m", 5, 5, 4]
+# the left middle column from the bottom; the right one is its image through the centre, with the dummy for bit 0
+BANK_MIDDLE = [0, 1, 2, 3, 3, 2, 3, 3]
+# switch and holder slots from the axis outwards, the small bits under the middle columns
+# bit 5's at the axis lengthens its bus, which offsets part of the extra ground that bit 4 has at the array's edges
+BANK_SLOTS = [5, 2, 0, 1, 3, 4]
+
+
+def bank_places():
+    """Bit of each place (column, row), None for the dummy.
+
+    Whole columns of bit 4 and bit 5 are mirrored about the array's middle, and the two middle columns are images
+    of each other through the centre, so every bit has its centroid there (bit 0 and the dummy share one image pair).
+    Bit 5's columns face bit 4 across two column gaps and bits 0 to 3 across two, so the coupling between plates that
+    the step from code 15 to 16 switches in balances what it switches out; bit 4 faces only bit 5 and the array's edges.
+    A column of one bit keeps that bit's track under its own plates, where it couples to nothing else."""
+    places = {}
+    for col, bit in enumerate(BANK_COLUMNS):
+        for row in range(8):
+            places[(col, row)] = bit
+    left, right = [col for col, bit in enumerate(BANK_COLUMNS) if bit == "m"]
+    for row, bit in enumerate(BANK_MIDDLE):
+        places[(left, row)] = bit
+        places[(right, 7 - row)] = None if bit == 0 else bit
+    return places
+
+
+def sopxo_bank(layout):
+    cell = layout.create_cell("sopxo_bank")
+    half = layout.create_cell("sopxo_bank_half")
+    pitch_x, pitch_y = BANK_PITCH
+    array_x, array_y = 2.0, 15.6
+    # rows: trim tracks at the bottom, then the holders over vdd and the switches under vss, close to the buses
+    t_track = [0.4 + 0.8 * bit for bit in range(6)]
+    rows = {"vdd": 5.2, "holder": 6.2, "switch": 8.16, "vss": 10.3}
+    bus = [11.2 + 0.6 * bit for bit in range(6)]
+    edge = array_x + 7 * pitch_x + UNIT + 0.3
+
+    def track(col, bit):
+        return array_x + col * pitch_x + 0.195 + BANK_TRACK * bit
+
+    # one pin's array, drawn for xo and mirrored for xi
+    # each plate drops by via2 to its bit's met2 track under its column; the tracks meet the bit's met1 bus below
+    lines = {}
+    for (col, row), bit in bank_places().items():
+        x, y = array_x + col * pitch_x, array_y + row * pitch_y
+        rect(half, "capm", x, y, x + UNIT, y + UNIT)
+        rect(half, "met3", x - 0.14, y - 0.45, x + UNIT + 0.14, y + UNIT + 0.14)
+        cuts(half, "via3", x + 0.14, y + 0.14, x + UNIT - 0.14, y + UNIT - 0.14, 0.2, 0.2)
+        if bit is None:
+            # the dummy's plate on the pin, so that LVS drops it and it adds nothing
+            rect(half, "via3", x + UNIT / 2 - 0.1, y - 0.34, x + UNIT / 2 + 0.1, y - 0.14)
+            continue
+        rect(half, "via2", track(col, bit) - 0.1, y - 0.37, track(col, bit) + 0.1, y - 0.17)
+        lines[(col, bit)] = max(lines.get((col, bit), 0.0), y - 0.07)
+
+    # top plates joined on met4, a band over each column and a bar over the top
+    top = array_y + 7 * pitch_y + UNIT
+    for col in range(8):
+        x = array_x + col * pitch_x
+        rect(half, "met4", x, array_y, x + UNIT, top + 1.5)
+    rect(half, "met4", array_x, top + 0.5, array_x + 7 * pitch_x + UNIT, top + 1.5)
+
+    # a holder under a switch a bit, in slots of 5.6 um
+    # the drains share a riser up to the bit's bus, and the gates face each other and drop on met2 to the trim track
+    # a riser stops at its own bus, so it keeps clear of the lower bits' tracks, which reach further down
+    # (two 0.3 um lines at least 0.14 um apart)
+    gates, risers = {}, {}
+    for slot, bit in enumerate(BANK_SLOTS):
+        holder_x = 0.6 + 5.6 * slot
+        riser = holder_x + STRIP / 2 + 4.0 + STRIP
+        if any(b < bit and abs(track(col, b) - riser) < 0.44 - 1e-6 for col, b in lines):
+            raise ValueError(f"bit {bit}'s riser would touch a lower bit's track")
+        fingers = max(1, 2 ** bit // 4)
+        last = fingers - 1 if fingers % 2 == 0 else fingers
+        switch_x = riser - STRIP / 2 - last * (0.15 + STRIP)
+        holder = mos(half, "pfet_01v8_lvt", holder_x, rows["holder"], 0.42, 4.0, 1, gate="top", dummies=False)
+        switch = mos(half, "nfet_01v8", switch_x, rows["switch"], 0.42 * 2 ** bit / fingers, 0.15, fingers, gate="bottom", dummies=False)
+
+        # sources to the rails
+        rect(half, "met1", holder.strips[0] - 0.115, rows["vdd"], holder.strips[0] + 0.115, holder.top)
+        for x in switch.strips[0::2]:
+            rect(half, "met1", x - 0.115, switch.bottom, x + 0.115, rows["vss"] + 0.25)
+
+        # drains to the riser, and the riser to the bus
+        middle = (switch.bottom + switch.top) / 2
+        drains = switch.strips[1::2]
+        for x in drains:
+            via_stack(half, x, middle, "met1", "met2")
+        rect(half, "met2", drains[0] - 0.13, middle - 0.16, drains[-1] + 0.13, middle + 0.16)
+        via_stack(half, riser, (holder.bottom + holder.top) / 2, "met1", "met2")
+        rect(half, "met2", riser - 0.15, (holder.bottom + holder.top) / 2, riser + 0.15, bus[bit])
+        via_stack(half, riser, bus[bit], "met1", "met2")
+        risers[bit] = riser
+
+        # gates
+        gate_x = switch_x - 0.5
+        gates[bit] = gate_x
+        gate_via(half, switch, gate_x)
+        gate_via(half, holder, gate_x)
+        rect(half, "met1", gate_x - 0.13, holder.gate_y, gate_x + 0.13, switch.gate_y)
+        join = (holder.gate_y + switch.gate_y) / 2
+        via_stack(half, gate_x, join, "met1", "met2")
+        rect(half, "met2", gate_x - 0.14, t_track[bit], gate_x + 0.14, join)
+        via_stack(half, gate_x, t_track[bit], "met2", "met3")
+
+    # plate tracks and buses
+    for (col, bit), line_top in lines.items():
+        x = track(col, bit)
+        rect(half, "met2", x - 0.15, bus[bit] - 0.16, x + 0.15, line_top)
+        via_stack(half, x, bus[bit], "met1", "met2")
+    for bit, riser in risers.items():
+        ends = [track(col, b) for col, b in lines if b == bit] + [riser]
+        rect(half, "met1", min(ends) - 0.13, bus[bit] - 0.15, max(ends) + 0.13, bus[bit] + 0.15)
+
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, 0, 0)))
+    cell.flatten(True)
+
+    # trim bits across the axis on met3
+    for bit, x in gates.items():
+        wire(cell, "met3", 0.3, [(-x, t_track[bit]), (x, t_track[bit])])
+        port(cell, f"T{bit}", "met3", 0.0, t_track[bit])
+
+    # rails: vdd with the holders' well tie, the well over the holders' own, and vss with the one substrate tie
+    tap(cell, "n", -edge, rows["vdd"], edge, rows["vdd"] + 0.29)
+    rect(cell, "met1", -edge, rows["vdd"] - 0.21, edge, rows["vdd"] + 0.29)
+    rect(cell, "nwell", -edge - 0.18, rows["vdd"] - 0.18, edge + 0.18, holder.top + 0.22)
+    tap(cell, "p", -edge, rows["vss"], edge, rows["vss"] + 0.29)
+    rect(cell, "met1", -edge, rows["vss"] - 0.21, edge, rows["vss"] + 0.29)
+
+    # ports
+    port(cell, "XI", "met4", -array_x - UNIT / 2, top + 1.0)
+    port(cell, "XO", "met4", array_x + UNIT / 2, top + 1.0)
+    port(cell, "VDD", "met1", 0.0, rows["vdd"] + 0.04)
+    port(cell, "VSS", "met1", 0.0, rows["vss"] + 0.04)
+    return cell
+
+
+BLOCKS = [sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter, sopxo_bank]
 
 
 def main(folder):

@@ -24,6 +24,7 @@ STYLE = [
     ((70, 20), 0x00c0c0, 14),
     ((66, 13), 0xffc0c0, 3),
     ((86, 20), 0xc08040, 2),
+    ((70, 44), 0x202020, 0),
     ((89, 44), 0x606000, 8),
     ((71, 20), 0x80ff80, 15),
 ]
@@ -47,7 +48,7 @@ def render(gds, png):
         view.insert_layer(view.end_layers(), layer)
 
     # labels on their metals
-    for number in (67, 68, 69, 70):
+    for number in (67, 68, 69, 70, 71):
         layer = lay.LayerPropertiesNode()
         layer.source = f"{number}/5@1"
         layer.fill_color = layer.frame_color = 0x000000

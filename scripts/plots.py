@@ -31,7 +31,7 @@ CLK_CYCLES = 4
 RAMP_END = 10e-6
 NODES = ["xi", "ng", "ba", "bb"]
 SETTLE_FIGURES = ["amp_settle_us", "buffer_settle_us", "clk_edges_rest"]
-DRAWN = ["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_shifter"]
+DRAWN = ["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_shifter", "sopxo_bank"]
 SIZE = (6, 3.5)
 DPI = 100
 DOC = kit.ROOT / "doc"
@@ -262,10 +262,10 @@ def layout_plot():
             raise PlotError(f"{path} is missing, run make layout and layout/png.py")
         pictures[block] = image.imread(path)
 
-    # the wide blocks are stacked on the left, the tall ones stand on the right
-    figure, panels = plt.subplot_mosaic([["sopxo_amp", "sopxo_bias", "sopxo_buffer"],
-                                         ["sopxo_shifter", "sopxo_bias", "sopxo_buffer"]],
-                                        figsize=SIZE, width_ratios=[2.6, 0.8, 1.2])
+    # the wide blocks are stacked on the left, the tall ones stand beside them, and the bank's two arrays on the right
+    figure, panels = plt.subplot_mosaic([["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_bank"],
+                                         ["sopxo_shifter", "sopxo_bias", "sopxo_buffer", "sopxo_bank"]],
+                                        figsize=(SIZE[0] + 3, SIZE[1]), width_ratios=[2.6, 0.8, 1.2, 3.0])
     for block, picture in pictures.items():
         panels[block].imshow(picture, interpolation="antialiased")
         panels[block].set_title(block, fontsize=8)
@@ -369,9 +369,9 @@ def write_table(rn, clk, startup, noise, trimmed):
         f"VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, crystal at rest, 30 us run | {shared_netlist(run[0] for run in startup.values())} |",
         f"| plot_trim.png | model | {', '.join(CORNERS)} | VDD {supplies('tt')[0]:g} V, every trim code, no board "
         f"capacitance | {shared_netlist(trimmed[0].values())} |",
-        "", "layout_sopxo_core.png places the drawings of the four blocks side by side (layout_sopxo_amp.png, "
-        "layout_sopxo_bias.png, layout_sopxo_buffer.png and layout_sopxo_shifter.png). Each is scaled to its own "
-        "frame, so the blocks are not drawn to a common scale.",
+        "", "layout_sopxo_core.png places the drawings of the five blocks side by side (layout_sopxo_amp.png, "
+        "layout_sopxo_bias.png, layout_sopxo_buffer.png, layout_sopxo_shifter.png and layout_sopxo_bank.png). "
+        "Each is scaled to its own frame, so the blocks are not drawn to a common scale.",
         "", "## R_N against core supply", "",
         f"The dashed line in the plot is the {limit('rn_0v6', 'min'):g} ohm minimum of the rows at 0.6 and 0.8 V.", "",
         "| VDD (V) | " + " | ".join(f"{corner} (ohm)" for corner in CORNERS) + " |",

@@ -102,7 +102,7 @@ Each drawn block has its own configuration with its area and one row on the bloc
 | sopxo_buffer | 2,622.5 | 8,000 | buffer_skew, within 0.5 ns, XO within 10 degrees of antiphase | -0.491 ns, ss_cold, 0.6 V, -10 degrees |
 | sopxo_shifter | 155.7 | 600 | shifter_duty, 48 to 52 % | 50.34 to 50.87 % |
 
-The drawings are in doc/layout_sopxo_amp.png, doc/layout_sopxo_bias.png, doc/layout_sopxo_buffer.png and doc/layout_sopxo_shifter.png (`make layout`, then layout/png.py). The amplifier interdigitates its fingers with end dummies and keeps XI apart from XO, the buffer's input pair is common-centroid with its loads interleaved around their diode and its two chains mirrored, and the shifter's halves are mirror images. The mirror diode is drawn with end dummies in sopxo_bias, apart from its copies in sopxo_amp and sopxo_buffer, because the blocks are drawn separately. Their placement side by side is left to the top level, which is not drawn.
+The drawings are in doc/layout_sopxo_amp.png, doc/layout_sopxo_bias.png, doc/layout_sopxo_buffer.png, doc/layout_sopxo_shifter.png and doc/layout_sopxo_bank.png (`make layout`, then layout/png.py). The amplifier interdigitates its fingers with end dummies and keeps XI apart from XO, the buffer's input pair is common-centroid with its loads interleaved around their diode and its two chains mirrored, the shifter's halves are mirror images, and the bank's XO array is the mirror image of its XI array, with every bit's units centred on the array's middle. The mirror diode is drawn with end dummies in sopxo_bias, apart from its copies in sopxo_amp and sopxo_buffer, because the blocks are drawn separately. Their placement side by side is left to the top level, which is not drawn.
 
 ### Chosen sizes
 
@@ -143,7 +143,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | spice/ | one subcircuit a file, and the top level |
 | benches/ | ngspice decks for the rows and studies (rn, osc, startup, stability, devices, amp, bias, buffer, shifter, square) |
-| layout/ | draw.py, which draws the four core blocks, and png.py for their pictures |
+| layout/ | draw.py, which draws the four core blocks and the load-trim bank, and png.py for their pictures |
 | sopxo/ | the model (model, smallsignal, netlist, modelbench), measurement code (clock, settle, waves, runlog) and kit helpers |
 | tests/ | pytest tests, with their netlists in tests/cases/ and the planted faults in tests/faults/ |
 | scripts/ | the sweep, amplitude, crossing, square, plain-stage and window studies, the datasheet's plots and tables |

@@ -116,7 +116,7 @@ Phase noise, estimated from the model bench at each corner by Leeson's formula. 
 
 ![Phase-noise estimate](plot_phase_noise.png)
 
-The four drawn blocks, each to its own scale (layout/draw.py and layout/png.py).
+The five drawn blocks, each to its own scale (layout/draw.py and layout/png.py).
 
 ![Layout of the core](layout_sopxo_core.png)
 
