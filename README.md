@@ -103,7 +103,7 @@ Each drawn block has its own configuration with its area and one row on the bloc
 | sopxo_buffer | 2,622.5 | 8,000 | buffer_skew, within 0.5 ns, XO within 10 degrees of antiphase | -0.491 ns, ss_cold, 0.6 V, -10 degrees |
 | sopxo_shifter | 155.7 | 600 | shifter_duty, 48 to 52 % | 50.34 to 50.87 % |
 
-The drawings are in doc/layout_sopxo_amp.png, doc/layout_sopxo_bias.png, doc/layout_sopxo_buffer.png and doc/layout_sopxo_shifter.png (`make layout`, then layout/png.py). The amplifier interdigitates its fingers with end dummies and keeps XI apart from XO, the buffer's input pair is common-centroid with its loads interleaved around their diode and its two chains mirrored, and the shifter's halves are mirror images. The mirror diode is drawn with end dummies in sopxo_bias, apart from its copies in sopxo_amp and sopxo_buffer, because the blocks are drawn separately. Their placement side by side is left to the top level, which is not drawn.
+The drawings are in doc/layout_sopxo_amp.png, doc/layout_sopxo_bias.png, doc/layout_sopxo_buffer.png, doc/layout_sopxo_shifter.png and doc/layout_sopxo_bank.png (`make layout`, then layout/png.py). The amplifier interdigitates its fingers with end dummies and keeps XI apart from XO, the buffer's input pair is common-centroid with its loads interleaved around their diode and its two chains mirrored, the shifter's halves are mirror images, and the bank's XO array is the mirror image of its XI array, with every bit's units centred on the array's middle. The mirror diode is drawn with end dummies in sopxo_bias, apart from its copies in sopxo_amp and sopxo_buffer, because the blocks are drawn separately. Their placement side by side is left to the top level, which is not drawn.
 
 ### Chosen sizes
 
