@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 to R6, doc/review_revision.md). Finding L1 comes from reading the drawn blocks against the architecture's section on layout. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 to R6, doc/review_revision.md). Finding L1 comes from reading the drawn blocks against the architecture's section on layout. Findings T1 and T5 come from the review of the plan's load trim, and T6 to T11 from a review of the as-built bank, its benches and rows, by reading and hand calculation with short runs on the extracted core and the schematic bank. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
 
 Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs named ``osc tt`` and so on are ``signoff sim signoff/sopxo.toml BENCH --corner CORNER``, and the rows named as covers run in ``signoff run`` on the extracted netlists of the drawn blocks. ``make square`` writes doc/square.md from the square bench (sopxo_bias, sopxo_buffer and sopxo_shifter alone on ideal sines, schematic).
 
@@ -209,6 +209,46 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - low
      - No substitute figure is printed. The row stood in signoff/pending with the reason of finding B5 until the locked limits dropped it, for the same reason.
      - The locked limits (no stability_buffer row).
+   * - T1
+     - The trim step is Cm / 2 x dC / C^2 on the series-form load that the crystal sees, 3.4 pF at tt rather than the 4 pF of C0 + C1 C2 / (C1 + C2). An LSB of 50 fF gives 3.7 ppm at the middle code and about 6.5 ppm at the lowest code (rn bench, tt, schematic), over the 4 ppm row.
+     - high
+     - LSB of 25 fF (one 3.385 um cap_mim_m3_1 unit), 63 units and a fixed 4.18 pF part a pin, so that each pin spans about 4.2 to 5.8 pF with 5 pF at the middle code. The trim bench on the extracted bank gives 119.41 ppm of range and steps of 1.17 to 3.61 ppm at tt (largest at code 31), and 107.06 ppm with steps of 1.06 to 2.78 ppm at ss_cold.
+     - Rows trim_step and trim_monotonic (trim tt) and trim_range (trim, every corner); the planted fault tests/faults/bank_bits_crossed.patch, which trim_monotonic catches.
+   * - T5
+     - The sf_cold crossing has the least R_N, 250 ohm extracted at the middle code. With 2 pF more a pin the schematic gives 213 ohm, about 197 ohm extracted, before the switches' loss, so rn_board and rn_trim_top are thin there.
+     - medium
+     - Both rows also run in signoff/sopxo_crossings.toml. Each switch is 0.42 um of nfet_01v8 a unit, which adds under 4 ohm a pin of series loss with the whole bank on. On the extracted bank at sf_cold, 0.6 V, R_N is 199.27 ohm with 2 pF a pin at the middle code and 229.07 ohm at the top code (rn and trim, sopxo_crossings.toml), so the amplifier's current was not raised.
+     - Rows rn_board and rn_trim_top in signoff/sopxo.toml, crossing_rn_board and crossing_rn_trim_top in signoff/sopxo_crossings.toml.
+   * - T6
+     - trim_range is judged in small signal with no board, its most favourable case. The trim bench with 2 pF a pin gives 65.2 ppm at tt and 61.5 ppm at ss_cold (review run, schematic bank), and the running oscillator at tt, 0.6 V, R_S 60 ohm moves only from +102.8 ppm at code 0 to +54.4 ppm at code 63 (osc, schematic bank), 48.5 ppm, against the plan's 60 to 70 ppm. With a board and the running compression, about 25 to 30 ppm would remain (hand estimate), too little for a crystal of +-20 ppm and the board's spread.
+     - high
+     - Open. The small-signal row stays as specified, and the running range at the code ends is printed beside it. A wider bank (a seventh bit with a smaller fixed part) must be sized together with R_N at the top code (finding T7). It stands in signoff/pending.
+     - Rows clk_trim_* and drive_level_trim (osc tt at codes 0 and 63, freq_ppm printed); no row holds the running range yet.
+   * - T7
+     - R_N at the top code with 2 pF a pin is held by no row and sits at the limit: 179.7 ohm at ff_high_passives and 182.9 ohm at sf_cold (rn, review run, schematic bank), against 205.3 and 201.8 ohm at the middle code with the same board. A crystal cut for a larger load, pulled with the top code and board capacitors, meets it in use.
+     - medium
+     - Open. The fix is about 15 % more amplifier current (mirror 12:1 to 14:1, about 8 uW more, inside the 90 uW budget), rechecked against rn_0v8 at ff_hot. The datasheet states that 2 pF a pin of board at the top code is at the edge of the R_N row. It stands in signoff/pending.
+     - No row yet.
+   * - T8
+     - Each bit has one switch and one holder whatever its width, so an off plate's residue does not scale with the bit. Bit 0 is worth 20.4 fF and bit 5 784.9 fF (38.5 units rather than 32), so the carries into the upper bits step by about 1.6 units, and the largest steps are there (3.29 ppm at code 15 at tt and 3.88 ppm at code 31 at ff_hot, schematic bank). The bank's note that it was monotonic whatever its parasitics was wrong.
+     - medium
+     - The note was corrected. The extracted bank gives 3.61 ppm at code 31 at tt, under the 4 ppm row, and 4.27 ppm at code 31 at ff_hot, where no row judges the step. Thermometer-coded upper bits (seven groups of 8 units) would bring the worst carry to about 1.4 units and were not built.
+     - Row trim_step (trim tt); the largest step at ss_cold and ff_hot is printed by the same bench.
+   * - T9
+     - The osc bench preloads the crystal at a running current from a table made before the bank, so drive_uw and freq_ppm follow the preload rather than the oscillator. drive_uw matches R_S times the preload's mean square current within 2 %, and at code 0 growth_ohm is -27 ohm, so the preload is about 11 % above that code's running current.
+     - medium
+     - Not changed. drive_level has a margin of 7 against its 100 uW (13 uW at R_S 60 ohm), more than the preload's error, and growth_ohm is printed beside both figures in the same run. A bench that finds each case's running current would remove the error.
+     - Row drive_level with growth_ohm in the same osc records.
+   * - T10
+     - Changing TRIM while running steps both pins. Closing bit 5 (code 31 to 32) moves both pins by about 80 mV. XO recovers within nanoseconds, but XI recovers through Rf over about 2.7 us and leaves up to 80 mV between the buffer's inputs (about 4 points of duty at 0.6 V). A plate just opened recharges through its holder in 60 to 200 us at ss_cold, not the 10 us the bank's note claimed.
+     - medium
+     - The bank's note was corrected, and the README and datasheet state that the code is static and set before the oscillator starts. No bench changes TRIM while running.
+     - Not covered by a run.
+   * - T11
+     - At 0.8 V with R_S 10 ohm and code 0, XI swings from -0.28 to 1.12 V, and the off plates on XI swing from -0.25 to 1.13 V around 0.44 V, so the switches' drains and the holders' drains to their well conduct by up to 0.25 and 0.33 V at the peaks. The README said no junction conducts. The architecture lists VDDIO as a port of the bank, which the built bank does not need.
+     - low
+     - The text was corrected. The loss is about 0.2 uW a holder, a few ohm of series loss at R_S 10 ohm, and is inside the osc and sustain rows, which run at the middle code. A plate bias that keeps every junction reverse-biased at 0.8 V would need a level near VDDIO / 2 and was not built.
+     - Rows sustain and clk_cycles at 0.8 V (middle code); not run at the code ends at 0.8 V.
    * - L1
      - The mirror diode xmd is drawn in sopxo_bias with end dummies, apart from its copies (the amplifier's nMOS in sopxo_amp, the buffer's tail and load-bias units in sopxo_buffer), so a threshold gradient across the core adds to the mirror ratio. The architecture asks for the diode among its copies or in a common-centroid pair with a matched unit.
      - medium

@@ -87,9 +87,13 @@ def typical(entries):
 
 
 def words(corner, conditions):
-    units = {"vdd": "V", "vddio": "V", "rs": "ohm"}
-    parts = [corner] + [f"{name} {number:g}{' ' + units[name] if name in units else ''}"
-                        for name, number in conditions.items() if name != "preload"]
+    units = {"vdd": ("V", 1), "vddio": ("V", 1), "rs": ("ohm", 1), "board": ("pF", 1e12)}
+    parts = [corner]
+    for name, number in conditions.items():
+        if name in ("preload", "cycles"):
+            continue
+        unit, scale = units.get(name, ("", 1))
+        parts.append(f"{name} {number * scale:g}{' ' + unit if unit else ''}")
     return ", ".join(parts)
 
 

@@ -179,7 +179,7 @@ def clk_run(corner):
 
     # every condition is pinned, because the osc bench's rows would otherwise add their own sweeps
     # of supply, crystal and preload, some 28 runs at tt instead of one
-    at = {"vdd": [vdd], "vddio": [vddio], "rs": [RS], "preload": [PRELOAD]}
+    at = {"vdd": [vdd], "vddio": [vddio], "rs": [RS], "preload": [PRELOAD], "code": [32]}
     result = simulate("osc", corner, at)
     where = {name: values[0] for name, values in at.items()}
     duty = [reading(result, where, name) for name in ("duty_min_pct", "duty_max_pct")]

@@ -80,3 +80,16 @@ The second cut modelled Rf and RG as uniform RC lines with their body capacitanc
 ## Model before the bank
 
 With the load-trim bank added, the model bench at tt (extracted amp, bias, buffer and shifter, schematic caps and bank) gave 413.8 ohm against 453.1 ohm from the transistors, 8.7 %, and stopped with no error. Cause: every net other than the kept nodes counted as AC ground, so the 63 units on each pin counted whole as capacitance to ground (C1 of 6.19 pF at the pins against 5.45 pF), and the switches and holders, which touch no kept node, were never read. Fix: each plate is a node of the model with its switch's and holder's channel and capacitance, taken at codes 0 and 63, and a device whose drain alone is on a model node adds its gds as well as its capacitance. The model bench then gives 0.18 to 0.43 % for R_N and 0.07 to 0.11 % for the trim range at the three corners (doc/model.md).
+
+## First cuts of the bank layout
+
+The first drawing of sopxo_bank had bit 5 as a checkerboard of each 8 x 8 array, with the other bits in pairs about the centre. Magic's DRC gave 252 errors, and once those were cleared the trim bench on the extracted bank gave a step of 4.68 ppm at code 15 (tt), over the 4 ppm of trim_step.
+
+| Cut | Result | Cause | Fix |
+|---|---|---|---|
+| plate via2 0.13 um from its capm | 252 DRC errors in Magic | Magic grows a via2 by 0.04 um before it checks the 0.1 um spacing to a capm | the plate reaches 0.45 um below the capm, with its via2 0.17 um clear |
+| via pads of 0.26 um on the 0.23 um gate column | met1 notches of 0.045 um | the pads stood out of the column | gate joins drawn 0.26 um wide |
+| bit 5 as a checkerboard, tracks under other bits' plates, buses 10 to 13 um above the switches | step of 4.68 ppm at code 15 (trim tt, extracted bank) | 41 fF of coupling between the plates of bits 4 and 5, mostly through the tracks, is grounded under bit 5's floating plate when bit 4 closes; bit 0's unit carried 2.9 fF of track to VSS and VDD, more a unit than the large bits | whole columns for bits 4 and 5 |
+| columns ordered bit 5, 4, 5, middle, middle, 5, 4, 5 | 3.92 ppm at code 15 | bit 4 faced bit 5 across four column gaps | columns ordered bit 4, 5, 5, middle, middle, 5, 5, 4, each large bit's track under its own plates, the switches right under the buses and the small bits' slots under the middle columns |
+
+The built bank gives 3.61 ppm at code 31 at tt. What is left of the carry error is mostly bit 4 at the arrays' edges with a 34 um bus, about 1.0 fF a unit against 0.73 fF for bit 5. An area row alone did not make a configuration that signoff would run ("no binding row is measured by a bench"), so signoff/sopxo_bank.toml also holds the bank's power at the middle code (benches/bank.sp) against the 1 uW of the power budget.
