@@ -44,7 +44,7 @@ bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, tem
 
 .csparam crystal_rs={rs}
 * 60 settling cycles, the measured ones and two to spare
-.csparam tstop={(60 + cycles + 2) / 39e6}
+.csparam tstop={(60+cycles+2)/39e6}
 .options method=trap
 .control
 set num_threads=1

@@ -306,6 +306,9 @@ def pierce(leaves, values, wanted, nodes=Nodes(), f=F0):
     inner = {node: (chain, index) for chain in chains for index, node in enumerate(chain.nodes) if node in chain.inner}
     pairs = {}
     for a, b, value in found.caps:
+        # both plates on one net, as the bank's dummy unit is drawn, so it carries no current
+        if a == b:
+            continue
         place = inner.get(a) or inner.get(b)
         if place is not None:
             chain, index = place

@@ -302,6 +302,18 @@ def test_extracted_plates_with_couplings(tmp_path):
     assert abs(uncoupled.rn() - result.figures["rn_ohm"]) > 0.01 * result.figures["rn_ohm"]
 
 
+
+def test_capacitor_on_one_net_is_left_out(tmp_path):
+    case = tmp_path / "dummy_bank.spice"
+    text = (CASES / "extracted_bank.spice").read_text()
+    case.write_text(text.replace("Cw4 net_2_7_0 VDD 25f\n", "Cw4 net_2_7_0 VDD 25f\ncdummy XO XO 25f\n"))
+    assert "cdummy" in case.read_text()
+    plain = modelbench.run(write_header(tmp_path), [CASES / "extracted_bank.spice"], tmp_path / "plain")
+    dummy = modelbench.run(write_header(tmp_path), [case], tmp_path / "dummy")
+    assert dummy.figures["rn_model_ohm"] == pytest.approx(plain.figures["rn_model_ohm"], rel=1e-9)
+    assert dummy.figures["load_model_pf"] == pytest.approx(plain.figures["load_model_pf"], rel=1e-9)
+
+
 def test_trim_range_of_a_known_bank(tmp_path):
     header = write_header(tmp_path, kit.header(kit.corners()["tt"]))
     figures, curves = modelbench.trim_run(header, [CASES / "switched_bank.spice"], tmp_path)
