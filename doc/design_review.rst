@@ -212,15 +212,15 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - T1
      - The trim step is Cm / 2 x dC / C^2 on the series-form load that the crystal sees, 3.4 pF at tt rather than the 4 pF of C0 + C1 C2 / (C1 + C2). An LSB of 50 fF gives 3.7 ppm at the middle code and about 6.5 ppm at the lowest code (rn bench, tt, schematic), over the 4 ppm row.
      - high
-     - LSB of 25 fF (one 3.385 um cap_mim_m3_1 unit), 63 units and a fixed 4.18 pF part a pin, so that each pin spans about 4.2 to 5.8 pF with 5 pF at the middle code. The trim bench on the extracted bank gives 119.41 ppm of range and steps of 1.17 to 3.61 ppm at tt (largest at code 31), and 107.06 ppm with steps of 1.06 to 2.78 ppm at ss_cold.
+     - LSB of 25 fF (one 3.385 um cap_mim_m3_1 unit), 63 units and a fixed 4.18 pF part a pin, so that each pin spans about 4.2 to 5.8 pF with 5 pF at the middle code. The trim bench on the extracted bank gives 119.41 ppm of range and steps of 1.17 to 3.61 ppm at tt (largest at code 31), and 107.06 ppm with steps of 1.06 to 2.78 ppm at ss_cold (CI run of 76fc8b9).
      - Rows trim_step and trim_monotonic (trim tt) and trim_range (trim, every corner); the planted fault tests/faults/bank_bits_crossed.patch, which trim_monotonic catches.
    * - T5
      - The sf_cold crossing has the least R_N, 250 ohm extracted at the middle code. With 2 pF more a pin the schematic gives 213 ohm, about 197 ohm extracted, before the switches' loss, so rn_board and rn_trim_top are thin there.
      - medium
-     - Both rows also run in signoff/sopxo_crossings.toml. Each switch is 0.42 um of nfet_01v8 a unit, which adds under 4 ohm a pin of series loss with the whole bank on. On the extracted bank at sf_cold, 0.6 V, R_N is 199.27 ohm with 2 pF a pin at the middle code and 229.07 ohm at the top code (rn and trim, sopxo_crossings.toml), so the amplifier's current was not raised.
+     - Both rows also run in signoff/sopxo_crossings.toml. Each switch is 0.42 um of nfet_01v8 a unit, which adds under 4 ohm a pin of series loss with the whole bank on. On the extracted bank at sf_cold, 0.6 V, R_N is 199.27 ohm with 2 pF a pin at the middle code and 229.07 ohm at the top code (rn and trim in signoff/sopxo_crossings.toml, CI run of 76fc8b9), so the amplifier's current was not raised.
      - Rows rn_board and rn_trim_top in signoff/sopxo.toml, crossing_rn_board and crossing_rn_trim_top in signoff/sopxo_crossings.toml.
    * - T6
-     - trim_range is judged in small signal with no board, its most favourable case. The trim bench with 2 pF a pin gives 65.2 ppm at tt and 61.5 ppm at ss_cold (review run, schematic bank), and the running oscillator at tt, 0.6 V, R_S 60 ohm moves only from +102.8 ppm at code 0 to +54.4 ppm at code 63 (osc, schematic bank), 48.5 ppm, against the plan's 60 to 70 ppm. With a board and the running compression, about 25 to 30 ppm would remain (hand estimate), too little for a crystal of +-20 ppm and the board's spread.
+     - trim_range is judged in small signal with no board, its most favourable case. The trim bench with 2 pF a pin gives 65.2 ppm at tt and 61.5 ppm at ss_cold (review run, schematic bank), and the running oscillator at tt, 0.6 V, 1.8 V, R_S 60 ohm moves only from +100.7 ppm at code 0 to +51.5 ppm at code 63 (osc, extracted core and bank, CI run of 76fc8b9), 49.2 ppm, against the plan's 60 to 70 ppm. With a board and the running compression, about 25 to 30 ppm would remain (hand estimate), too little for a crystal of +-20 ppm and the board's spread.
      - high
      - Open. The small-signal row stays as specified, and the running range at the code ends is printed beside it. A wider bank (a seventh bit with a smaller fixed part) must be sized together with R_N at the top code (finding T7). It stands in signoff/pending.
      - Rows clk_trim_* and drive_level_trim (osc tt at codes 0 and 63, freq_ppm printed); no row holds the running range yet.
@@ -232,10 +232,10 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - T8
      - Each bit has one switch and one holder whatever its width, so an off plate's residue does not scale with the bit. Bit 0 is worth 20.4 fF and bit 5 784.9 fF (38.5 units rather than 32), so the carries into the upper bits step by about 1.6 units, and the largest steps are there (3.29 ppm at code 15 at tt and 3.88 ppm at code 31 at ff_hot, schematic bank). The bank's note that it was monotonic whatever its parasitics was wrong.
      - medium
-     - The note was corrected. The extracted bank gives 3.61 ppm at code 31 at tt, under the 4 ppm row, and 4.27 ppm at code 31 at ff_hot, where no row judges the step. Thermometer-coded upper bits (seven groups of 8 units) would bring the worst carry to about 1.4 units and were not built.
+     - The note was corrected. The extracted bank gives 3.61 ppm at code 31 at tt, under the 4 ppm row, and 4.27 ppm at code 31 at ff_hot, where no row judges the step (trim, CI run of 76fc8b9). Thermometer-coded upper bits (seven groups of 8 units) would bring the worst carry to about 1.4 units and were not built.
      - Row trim_step (trim tt); the largest step at ss_cold and ff_hot is printed by the same bench.
    * - T9
-     - The osc bench preloads the crystal at a running current from a table made before the bank, so drive_uw and freq_ppm follow the preload rather than the oscillator. drive_uw matches R_S times the preload's mean square current within 2 %, and at code 0 growth_ohm is -27 ohm, so the preload is about 11 % above that code's running current.
+     - The osc bench preloads the crystal at a running current from a table made before the bank, so drive_uw and freq_ppm follow the preload rather than the oscillator. drive_uw matches R_S times the preload's mean square current within 2 %, and at code 0 growth_ohm is -25.8 ohm (osc tt, R_S 60 ohm, extracted, CI run of 76fc8b9), so the preload is about 11 % above that code's running current.
      - medium
      - Not changed. drive_level has a margin of 7 against its 100 uW (13 uW at R_S 60 ohm), more than the preload's error, and growth_ohm is printed beside both figures in the same run. A bench that finds each case's running current would remove the error.
      - Row drive_level with growth_ohm in the same osc records.

@@ -81,6 +81,14 @@ def simulate(bench, corner, at=None, cores=1):
     if not runs:
         raise PlotError(f"{text} printed no run:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     result = {"command": text, "runs": runs, "folder": kit.ROOT / out / "spec" / bench}
+
+    # signoff shortens a long line to its first figures, so a lone run's figures are read back from its log
+    for where, (printed, figures) in runs.items():
+        if re.search(r" and \d+ more$", printed):
+            logs = sorted(result["folder"].glob("*/command.log")) + sorted(result["folder"].glob("*/post.log"))
+            if len(runs) != 1 or len(logs) != 1:
+                raise PlotError(f"{text} shortened its line and its log cannot be told apart")
+            figures.update({name: repr(value) for name, value in kit.figures(logs[0].read_text()).items()})
     result["netlist"] = netlist(result)
     return result
 

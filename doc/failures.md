@@ -93,3 +93,18 @@ The first drawing of sopxo_bank had bit 5 as a checkerboard of each 8 x 8 array,
 | columns ordered bit 5, 4, 5, middle, middle, 5, 4, 5 | 3.92 ppm at code 15 | bit 4 faced bit 5 across four column gaps | columns ordered bit 4, 5, 5, middle, middle, 5, 5, 4, each large bit's track under its own plates, the switches right under the buses and the small bits' slots under the middle columns |
 
 The built bank gives 3.61 ppm at code 31 at tt. What is left of the carry error is mostly bit 4 at the arrays' edges with a 34 um bus, about 1.0 fF a unit against 0.73 fF for bit 5. An area row alone did not make a configuration that signoff would run ("no binding row is measured by a bench"), so signoff/sopxo_bank.toml also holds the bank's power at the middle code (benches/bank.sp) against the 1 uW of the power budget.
+
+## Measured cycles inside the couplings' settling
+
+The osc bench measured its 200 cycles after 20 settling cycles. At ss_cold the buffer couplings CCA and CCB still settle then, so the first measured cycles ran at a lower duty than the rest. The table gives the mean per-cycle duty over each fifth of the record (settling cycles included) at ss_cold, 0.6 V, 1.98 V, R_S 60 ohm, from the osc records of two `signoff run signoff/sopxo.toml` runs on clean clones: release 1 (commit a9e196d, 221 cycles, no bank) and the first run with the drawn bank and 60 settling cycles (commit f82230f, 261 cycles). Sample numbers name different mismatch draws in the two runs, because ngspice draws each device's mismatch in netlist order and the bank's transistors now come ahead of the buffer's.
+
+| Run | Case | Duty by fifths of the record (%) | duty_min to duty_max of the measured cycles (%) |
+|---|---|---|---|
+| a9e196d, settle 20 | no mismatch | 49.6, 54.8, 54.9, 54.9, 54.7 | 52.10 to 54.96 |
+| a9e196d, settle 20 | sample 10 | 56.3, 60.3, 60.5, 60.5, 60.4 | 57.85 to 60.54 |
+| a9e196d, settle 20 | sample 2 | 42.0, 47.9, 48.1, 47.9, 47.7 | 44.12 to 48.11 |
+| f82230f, settle 60 | no mismatch | 49.7, 54.9, 55.0, 54.9, 54.8 | 54.67 to 55.01 |
+| f82230f, settle 60 | sample 3 | 56.8, 61.6, 61.7, 61.6, 61.5 | 61.42 to 61.72 |
+| f82230f, settle 60 | sample 1 | 44.6, 50.0, 50.1, 50.0, 49.9 | 49.80 to 50.16 |
+
+Cause: the couplings settle by about the 45th cycle, so a 20-cycle settle put their transient into duty_min. Fix: the osc and sustain runs settle 60 cycles before they measure, and each run is 40 cycles longer. The rows' cycle counts did not change. The spread inside the measured cycles fell from about 3 to 6 points to under 0.4 points, so clk_mc_ss_duty_low no longer reads a transient, while the miss of clk_mc_ss_duty_high is a steady-state figure (61.72 % in sample 3, and 60.05 % in sample 6).

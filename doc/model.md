@@ -53,7 +53,7 @@ The model bench (`signoff sim signoff/sopxo.toml model --corner tt`, command pyt
 | plate couplings | every other capacitor on a plate |
 | bit of a plate | the trim input (trim0 to trim5) on the gates of the plate's devices |
 
-Plates are found by their connections, not by their names, so the schematic's xdut.xcore.xbank.pa3 and the generated net names of an extraction are treated alike. Every other net is taken as AC ground, and the trim inputs count as AC ground because 1 kohm holds each of them on the benches. A device, resistor or capacitor that reaches a kept node or a plate in a way the model does not know stops the bench with an error, as do a plate switched by two bits, plates that differ between the two codes, a missing or unreadable value, and a netlist with no switched plate.
+Plates are found by their connections, not by their names, so the schematic's xdut.xcore.xbank.pa3 and the generated net names of an extraction are treated alike. Every other net is taken as AC ground, and the trim inputs count as AC ground because 1 kohm holds each of them on the benches. A capacitor with both plates on one net, such as the bank's dummy unit on XO, carries no current and is left out. A device, resistor or capacitor that reaches a kept node or a plate in a way the model does not know stops the bench with an error, as do a plate switched by two bits, plates that differ between the two codes, a missing or unreadable value, and a netlist with no switched plate.
 
 | Figure | Meaning |
 |---|---|
@@ -67,21 +67,21 @@ The bench also writes trim_model.dat into its run folder, with the model's and t
 
 ## Agreement with the transistors
 
-From the model bench, `signoff sim signoff/sopxo.toml model --corner CORNER`, at each corner (0.6 V core, the corner's VDDIO, no board capacitance). The netlist is the extracted layout of sopxo_amp, sopxo_bias, sopxo_buffer and sopxo_shifter with the schematics of sopxo_caps and sopxo_bank, because the bank is not drawn yet. R_N of the transistors is the rn bench's deck and the trim range the trim bench's deck on the same netlist, at the middle code for R_N.
+From the model bench in the CI run of commit 76fc8b9 (`signoff run signoff/sopxo.toml`), at each corner (0.6 V core, the corner's VDDIO, no board capacitance). The netlist is the extracted layout of sopxo_amp, sopxo_bias, sopxo_bank, sopxo_buffer and sopxo_shifter with the schematic of sopxo_caps. R_N of the transistors is the rn bench's deck and the trim range the trim bench's deck on the same netlist, at the middle code for R_N.
 
 | Corner | R_N, model (ohm) | R_N, transistors (ohm) | Error | gm at the pins (mS) | output conductance (uS) | C1, C2, C_P + C0 (pF) | NG over XI |
 |---|---|---|---|---|---|---|---|
-| tt | 454.5 | 453.1 | 0.31 % | 2.654 | 210.2 | 5.449, 5.220, 1.525 | 0.917 |
-| ss_cold | 356.5 | 355.0 | 0.43 % | 2.301 | 240.0 | 6.052, 5.857, 1.533 | 0.922 |
-| ff_hot | 435.8 | 435.0 | 0.18 % | 2.803 | 340.0 | 4.893, 4.621, 1.526 | 0.908 |
+| tt | 448.7 | 447.3 | 0.30 % | 2.654 | 210.4 | 5.539, 5.311, 1.527 | 0.917 |
+| ss_cold | 350.9 | 349.4 | 0.43 % | 2.301 | 240.7 | 6.144, 5.948, 1.535 | 0.922 |
+| ff_hot | 433.3 | 432.6 | 0.17 % | 2.803 | 339.6 | 4.982, 4.710, 1.528 | 0.908 |
 
 | Corner | Trim range, model (ppm) | Trim range, transistors (ppm) | Error | Load at code 32, model and transistors (pF) | Largest offset error over the codes (ppm) |
 |---|---|---|---|---|---|
-| tt | 118.95 | 118.85 | 0.08 % | 3.3778, 3.3786 | 0.18 |
-| ss_cold | 107.10 | 107.03 | 0.07 % | 3.8727, 3.8739 | 0.17 |
-| ff_hot | 115.22 | 115.09 | 0.11 % | 2.9923, 2.9929 | 0.18 |
+| tt | 119.50 | 119.41 | 0.08 % | 3.4318, 3.4326 | 0.17 |
+| ss_cold | 107.13 | 107.06 | 0.07 % | 3.9266, 3.9278 | 0.17 |
+| ff_hot | 116.95 | 116.83 | 0.10 % | 3.0418, 3.0424 | 0.17 |
 
-The largest offset error is at code 0 at every corner. load_model_combined_pf equals load_model_pf to five digits at each corner, so the plates of the schematic bank depend on their own bits alone. doc/plot_trim.png shows the curves (doc/plots.md).
+The largest offset error is at code 0 at every corner. load_model_combined_pf equals load_model_pf to five digits at each corner, so the plates of the drawn bank depend on their own bits alone. doc/plot_trim.png shows the curves (doc/plots.md).
 
 The specification's formula on the same gm, C1, C2 and C_P gives 553.1, 439.4 and 626.9 ohm, 22 to 44 % high, because it leaves out the output conductance. The locked limit is 15 %.
 
