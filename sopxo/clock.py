@@ -1,12 +1,10 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sopxo import runlog
-from sopxo.waves import WaveformError, read_wrdata
+from sopxo.waves import WaveformError, read_wrdata, record_path
 
 COLUMNS = ("clk", "imot", "pwr", "vddio", "pdrive")
 
@@ -172,12 +170,7 @@ def main(argv=None):
 
     try:
         runlog.check_option(arguments.log)
-        if arguments.file:
-            path = Path(arguments.file)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "osc.dat"
-        else:
-            raise WaveformError("no file given and SIGNOFF_DIR is not set")
+        path = record_path(arguments.file, "osc.dat")
         if arguments.lm is not None and not arguments.lm > 0:
             raise WaveformError(f"--lm must be positive, got {arguments.lm:g}")
         if arguments.nominal is not None and not arguments.nominal > 0:

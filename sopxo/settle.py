@@ -1,12 +1,10 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sopxo import runlog
-from sopxo.waves import WaveformError, read_wrdata
+from sopxo.waves import WaveformError, read_wrdata, record_path
 
 BAND = 0.1
 
@@ -128,12 +126,7 @@ def main(argv=None):
         if (arguments.period is None) != (arguments.tail is None):
             raise WaveformError("--period and --tail go together")
         runlog.check_option(arguments.log)
-        if arguments.file:
-            path = Path(arguments.file)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "startup.dat"
-        else:
-            raise WaveformError("no file given and SIGNOFF_DIR is not set")
+        path = record_path(arguments.file, "startup.dat")
         figures = [parse_figure(text) for text in arguments.figure]
         signals = [signal for _, names in figures for signal in names]
         references = [] if arguments.period is not None else [signal + "_dc" for signal in signals]

@@ -1,14 +1,13 @@
 """Frequency offset of the bench crystal against its load, and the trim bench's figures."""
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sopxo import runlog
-from sopxo.waves import WaveformError, read_wrdata
+from sopxo.clock import format_figure
+from sopxo.waves import WaveformError, read_wrdata, record_path
 
 F0 = 39e6
 MOTIONAL_C = 3e-15
@@ -64,12 +63,7 @@ def main(argv=None):
 
     try:
         runlog.check_option(arguments.log)
-        if arguments.file:
-            path = Path(arguments.file)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / "trim.dat"
-        else:
-            raise WaveformError("no file given and SIGNOFF_DIR is not set")
+        path = record_path(arguments.file, "trim.dat")
         columns = read_wrdata(path, ("rn", "x"), scale="code")
         figures = trim_figures(columns["code"], columns["rn"], columns["x"])
     except (ValueError, OSError, runlog.RunLogError) as error:
@@ -77,7 +71,7 @@ def main(argv=None):
         return 2
 
     for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        print(format_figure(name, value))
     return 0
 
 

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,15 @@ import numpy as np
 
 class WaveformError(ValueError):
     """A waveform file or signal that cannot be measured."""
+
+
+def record_path(given, default):
+    """The record named on the command line, or else the bench's own in $SIGNOFF_DIR."""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / default
+    raise WaveformError("no file given and SIGNOFF_DIR is not set")
 
 
 def read_wrdata(path, required=(), scale="time"):

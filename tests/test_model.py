@@ -288,7 +288,7 @@ def test_plate_branch_in_series():
 
 
 def test_extracted_plates_with_couplings(tmp_path):
-    result = modelbench.run(write_header(tmp_path), [CASES / "extracted_bank.spice"], tmp_path)
+    result = modelbench.run(write_header(tmp_path), [CASES / "bank_with_extraction_names.spice"], tmp_path)
     first, second = "xdut.xbank.net_1_5_0", "xdut.xbank.net_2_7_0"
 
     # each plate hangs from the pin with the larger capacitance, whichever pin that is
@@ -305,10 +305,10 @@ def test_extracted_plates_with_couplings(tmp_path):
 
 def test_capacitor_on_one_net_is_left_out(tmp_path):
     case = tmp_path / "dummy_bank.spice"
-    text = (CASES / "extracted_bank.spice").read_text()
+    text = (CASES / "bank_with_extraction_names.spice").read_text()
     case.write_text(text.replace("Cw4 net_2_7_0 VDD 25f\n", "Cw4 net_2_7_0 VDD 25f\ncdummy XO XO 25f\n"))
     assert "cdummy" in case.read_text()
-    plain = modelbench.run(write_header(tmp_path), [CASES / "extracted_bank.spice"], tmp_path / "plain")
+    plain = modelbench.run(write_header(tmp_path), [CASES / "bank_with_extraction_names.spice"], tmp_path / "plain")
     dummy = modelbench.run(write_header(tmp_path), [case], tmp_path / "dummy")
     assert dummy.figures["rn_model_ohm"] == pytest.approx(plain.figures["rn_model_ohm"], rel=1e-9)
     assert dummy.figures["load_model_pf"] == pytest.approx(plain.figures["load_model_pf"], rel=1e-9)
