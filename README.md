@@ -167,9 +167,9 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER --samples 0`
 | devices | 1 | 0.6 s | 0.6 s | 0.5 s |
 | model | 1 (eight ngspice runs) | 12.4 s | 13.7 s | 14.2 s |
 
-One osc run (262 crystal cycles) takes 150 s of wall time and CPU alone on the machine at tt (`make`, 161 s with its set-up and layout), against about 120 s before the bank and the longer settle. One sustain run (162 cycles) takes 81 s. `signoff run` makes 50 osc runs (24 corner, supply and crystal cases, 2 typical, 20 mismatch samples and 4 at the code ends) and 24 sustain runs, and its spec check took 1237 s of the CI run, with 8 runs sharing the cores at a time.
+One osc run (262 crystal cycles) takes 150 s of wall time and CPU alone on the machine at tt (`make`, 161 s with its set-up and layout), against about 120 s before the bank and the longer settle. One sustain run (162 cycles) takes 81 s. `signoff run` makes 50 osc runs (24 corner, supply and crystal cases, 2 typical, 20 mismatch samples and 4 at the code ends) and 24 sustain runs, and its spec check took 1237 to 1371 s of a CI run, with 8 runs sharing the cores at a time.
 
-The whole of CI (package installs, 209 pytest tests, `make layout`, and `signoff run` on the seven configurations in signoff/) took 1467 s of wall time on a clean clone of commit 76fc8b9 with an empty HOME, and exited 0. The verdicts were SIGNOFF OPEN for sopxo, with its three planted circuit faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bank, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. An earlier clean-clone run of commit f82230f stopped with SIGNOFF FAIL after 1279 s, because the model could not read the bank's dummy unit (a capacitor with both plates on XO) and the sustain row's cycles condition was not seen in the osc deck. Both were fixed in 76fc8b9, and the figures the two runs share are the same.
+The whole of CI (package installs, 209 pytest tests, `make layout`, and `signoff run` on the seven configurations in signoff/) took 1629 s of wall time on a clean clone of commit 90420fb with an empty HOME, with nothing else running, and exited 0. Its spec check on signoff/sopxo.toml took 1371 s. The verdicts were SIGNOFF OPEN for sopxo, with its three planted circuit faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bank, sopxo_bias, sopxo_buffer, sopxo_shifter and sopxo_crossings. The run of commit 76fc8b9, which the figures above cite and which differs from 90420fb only in documents, a shared helper of the post steps and a test netlist's name, gave the same verdicts and figures in 1467 s (spec check 1237 s), so the wall time moves by about 10 % between runs on the same machine. An earlier clean-clone run of commit f82230f stopped with SIGNOFF FAIL after 1279 s, because the model could not read the bank's dummy unit (a capacitor with both plates on XO) and the sustain row's cycles condition was not seen in the osc deck. Both were fixed in 76fc8b9, and the figures the runs share are the same.
 
 ## Use
 
