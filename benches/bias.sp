@@ -1,7 +1,10 @@
 sopxo bias alone, reference current and mirror level
 vvddio vddio 0 {vddio}
 vxi xi 0 {vdd / 2}
-xdut xi xi ng nbias ncm vddio 0 sopxo_bias
+xdut xi xi ng nbias ncm pd pdb vddio 0 sopxo_bias
+
+* pd low, as when running
+rpd pd 0 1k
 
 * amplifier gate load, 24 um by 0.5 um
 cng ng 0 100f

@@ -5,9 +5,15 @@ sopxo_buffer alone, fed with antiphase 39 MHz sines through its coupling capacit
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
-xdut ba bb in inb vdd 0 nbias ncm sopxo_buffer
+xdut ba bb in inb vdd 0 nbias ncm pd pdb vddiob sopxo_buffer
 cin in 0 16f
 cinb inb 0 16f
+
+* running: pd low, pdb and the i/o supply high, each through 1 kohm
+rpd pd 0 1k
+vpdb pdbd 0 {vddio}
+rpdb pdbd pdb 1k
+rvddio vddio vddiob 1k
 
 * nbias and ncm from the reference resistor, its tap and the diode of sopxo_bias
 xrref vddio ncm 0 sky130_fd_pr__res_high_po w=0.35 l=146.4

@@ -5,9 +5,12 @@ sopxo_shifter alone, driven with complementary core-level edges
 
 vvddio vddio 0 {vddio}
 vload vload 0 {vddio}
-xdut in inb clk vddio 0 sopxo_shifter
+xdut in inb clk pd vddio 0 sopxo_shifter
 xload clk 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
 cout clkout 0 10f
+
+* pd low, as when running
+rpd pd 0 1k
 
 * core inverter outputs
 * the flat part is one edge shorter than half a period, so each input spends exactly half of it above vdd/2

@@ -314,7 +314,7 @@ def sopxo_bias(layout):
     (xi, xo), feedback_spare = res_high_po(cell, feedback_x, 0.0, 500.6, 5)
     # the common-mode tap sits under the reference in the same columns, its top end joined to the reference on met2
     (reference_end, tap_top), tap_spare = res_high_po(cell, reference_x, 0.0, 13.6, 1)
-    (vddio, ncm), reference_spare = res_high_po(cell, reference_x, 21.0, 146.4, 2)
+    (ref, ncm), reference_spare = res_high_po(cell, reference_x, 21.0, 146.4, 2)
     for head in (tap_top, ncm):
         via_stack(cell, head.center().x, head.center().y, "met1", "met2")
     wire(cell, "met2", 0.26, [(tap_top.center().x, tap_top.center().y), (tap_top.center().x, 19.5),
@@ -354,10 +354,63 @@ def sopxo_bias(layout):
         x = diode.strips[index]
         rect(cell, "met1", x - 0.115, tap_y[1] - 0.1, x + 0.115, diode.top)
 
+    # power-down switches
+    # nmos under the vss bar face pmos in a vddio well below, with pd between the rows and every drain on met2
+    nmos_top = tap_y[0] - 0.4
+    pmos_top = nmos_top - 2.18
+    pd_y = nmos_top - 1.3
+    ref_x = runs[1] + 0.25
+    inverter_x = 3.0
+    switch = mos(cell, "pfet_01v8", ref_x - 0.145 - (0.15 + STRIP), pmos_top - 2.0, 2.0, 0.15, 2, gate="top", dummies=False)
+    pdb_p = mos(cell, "pfet_01v8", inverter_x - 0.145, pmos_top - 0.84, 0.84, 0.15, 1, gate="top", dummies=False)
+    pdb_n = mos(cell, "nfet_01v8", inverter_x - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="bottom", dummies=False)
+    nbias_off = mos(cell, "nfet_01v8", drain_x - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="bottom", dummies=False)
+    ng_off = mos(cell, "nfet_01v8", ng.center().x - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="bottom", dummies=False)
+
+    # gates on pd
+    for row in (pdb_n, nbias_off, ng_off):
+        gate_via(cell, row, row.strips[1])
+        column(cell, row.strips[1], pd_y, row.gate_y)
+    for row, x in ((pdb_p, pdb_p.strips[1]), (switch, ref_x)):
+        gate_via(cell, row, x)
+        column(cell, x, row.gate_y, pd_y)
+    wire(cell, "met1", 0.26, [(pdb_p.strips[1], pd_y), (runs[-1] + 0.5, pd_y)])
+
+    # nmos sources up to the vss bar, drains up to nbias and ng and down to pdb on met2
+    for row in (pdb_n, nbias_off, ng_off):
+        column(cell, row.strips[1], nmos_top - 0.21, tap_y[1] - 0.1)
+    strap_y = nmos_top - 0.21
+    for x, y in ((drain_x, -1.05), (ng.center().x, ng.center().y)):
+        via_stack(cell, x, strap_y, "met1", "met2")
+        via_stack(cell, x, y, "met1", "met2")
+        wire(cell, "met2", 0.26, [(x, strap_y), (x, y)])
+    pdb_y = pdb_p.bottom + 0.42
+    via_stack(cell, inverter_x, strap_y, "met1", "met2")
+    via_stack(cell, inverter_x, pdb_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(inverter_x, strap_y), (inverter_x, pdb_y)])
+
+    # the switch's drain up to the reference on met2, beside its array
+    switch_y = switch.bottom + 1.0
+    via_stack(cell, ref_x, switch_y, "met1", "met2")
+    via_stack(cell, ref.center().x, ref.center().y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(ref_x, switch_y), (ref_x, ref.center().y), (ref.center().x, ref.center().y)])
+
+    # vddio rail with the well tie, pmos sources down to it
+    vddio_y = (switch.bottom - 0.7, switch.bottom - 0.2)
+    well = (inverter_x - 0.8, ref_x + 1.2)
+    tap(cell, "n", well[0], vddio_y[0], well[1], vddio_y[0] + 0.29)
+    rect(cell, "met1", well[0], vddio_y[0], well[1], vddio_y[1])
+    rect(cell, "nwell", well[0] - 0.18, vddio_y[0] - 0.18, well[1] + 0.18, pmos_top + 0.18)
+    for x in (pdb_p.strips[1], switch.strips[0], switch.strips[2]):
+        column(cell, x, vddio_y[1] - 0.1, pmos_top - 0.2)
+
     # ports
-    for name, head in (("XI", xi), ("XO", xo), ("VDDIO", vddio), ("NCM", ncm), ("NG", ng)):
+    for name, head in (("XI", xi), ("XO", xo), ("NCM", ncm), ("NG", ng)):
         port(cell, name, "met1", head.center().x, head.center().y)
     port(cell, "NBIAS", "met1", drain_x, -1.05)
+    port(cell, "PD", "met1", runs[-1] + 0.25, pd_y)
+    port(cell, "PDB", "met2", inverter_x, (strap_y + pdb_y) / 2)
+    port(cell, "VDDIO", "met1", (well[0] + well[1]) / 2, sum(vddio_y) / 2)
     port(cell, "VSS", "met1", runs[0] + 0.25, (tap_y[0] + tap_y[1]) / 2)
     return cell
 
@@ -365,13 +418,14 @@ def sopxo_bias(layout):
 def sopxo_buffer(layout):
     cell = layout.create_cell("sopxo_buffer")
     half = layout.create_cell("sopxo_buffer_half")
-    rows = {"aligner_p": 1.0, "load": 1.2, "bus_b": 2.6, "bus_a": 3.1, "driver_p": 3.2, "pb": 5.0, "pair": 8.0,
-            "bias": 10.4, "driver_n": 11.5, "aligner_n": 15.2, "vss": 16.5, "res": 18.5}
+    rows = {"switch": -4.8, "pull": -1.32, "aligner_p": 1.0, "load": 1.2, "bus_b": 2.6, "bus_a": 3.1, "driver_p": 3.2,
+            "pb": 5.0, "pair": 8.0, "bias": 10.4, "driver_n": 11.5, "aligner_n": 15.2, "vss": 16.5, "res": 18.5}
     edge = 15.8
     chain_x = -12.6
     aligner_x = -15.0
     drop_x = -10.8
-    in_track, aligner_track = -1.0, -1.8
+    # the coupling tracks sit under the power-down pulls, so that a and b reach them without crossing in or inb
+    in_track, aligner_track = -2.4, -3.2
     crossover = 0.5
 
     # load row: b a a p b b a p b a a p b b a
@@ -471,11 +525,13 @@ def sopxo_buffer(layout):
         via_stack(half, aligner_x, row.gate_y, "li", "met2")
     wire(half, "met2", 0.3, [(aligner_x, aligner_n.gate_y), (aligner_x, aligner_track), (-crossover, aligner_track)])
 
-    # driver gates, down to the lower bus beside the load row
+    # driver gates, down to the lower bus beside the load row and on to the power-down pull under the rail
     # a's drop runs on past its own bus, so that both drops carry the same metal
     gate_x = chain_x + 0.9
     junction = (driver_p.gate_y + driver_n.gate_y) / 2 + 0.3
-    wire(half, "met2", 0.26, [(gate_x, junction), (drop_x, junction), (drop_x, rows["bus_b"])])
+    pull_drain = rows["pull"] + 0.21
+    wire(half, "met2", 0.26, [(gate_x, junction), (drop_x, junction), (drop_x, pull_drain)])
+    via_stack(half, drop_x, pull_drain, "met1", "met2")
     via_stack(half, gate_x, junction, "met1", "met2")
     for row in (driver_p, driver_n):
         rect(half, "li", chain_x, row.gate_y - 0.085, gate_x + 0.085, row.gate_y + 0.085)
@@ -533,13 +589,69 @@ def sopxo_buffer(layout):
     wire(cell, "met3", 0.34, [(ba.center().x, head_y), (jog, head_y), (jog, lower[0].gate_y), (ba_x, lower[0].gate_y)])
     wire(cell, "met3", 0.34, [(bb.center().x, head_y), (-jog, head_y), (-jog, upper[0].gate_y), (bb_x, upper[0].gate_y)])
 
-    # rails: vdd with the well tie, vss with the one substrate tie
+    # vdd rail over the well tie, which is nw on li and comes up to met1 beyond both ends of the rail
     rail = -chain_x + 1.6
-    tap(cell, "n", -rail, 0.0, rail, 0.29)
+    tie_end = rail + 0.55
+    well_x = rail + 0.35
+    rect(cell, "tap", -tie_end, 0.0, tie_end, 0.29)
+    rect(cell, "nsdm", -tie_end - 0.125, -0.125, tie_end + 0.125, 0.415)
+    cuts(cell, "licon", -tie_end + 0.12, 0.06, tie_end - 0.12, 0.23, 0.17, 0.17)
+    rect(cell, "li", -tie_end, 0.0, tie_end, 0.29)
     rect(cell, "met1", -rail, 0.0, rail, 0.5)
-    rect(cell, "nwell", -rail - 0.18, -0.18, rail + 0.18, load.top + 0.18)
+    rect(cell, "nwell", -tie_end - 0.18, -0.18, tie_end + 0.18, load.top + 0.18)
+    for start, end in ((-tie_end, -rail - 0.18), (rail + 0.18, tie_end)):
+        cuts(cell, "mcon", start, 0.06, end, 0.23, 0.17, 0.19)
+        rect(cell, "met1", start, 0.0, end, 0.29)
+
+    # vss rail with the substrate tie, and vss down both sides to a second tie under the power-down devices
+    # the runs keep 0.85 um from the aligner runs, which carry in and inb
+    side = edge + 0.4
+    low = (rows["switch"] - 2.2, rows["switch"] - 1.7)
     tap(cell, "p", -edge, rows["vss"] + 0.1, edge, rows["vss"] + 0.39)
-    rect(cell, "met1", -edge, rows["vss"], edge, rows["vss"] + 0.5)
+    rect(cell, "met1", -side - 0.2, rows["vss"], side + 0.2, rows["vss"] + 0.5)
+    tap(cell, "p", -side - 0.2, low[0], side + 0.2, low[0] + 0.29)
+    rect(cell, "met1", -side - 0.2, low[0], side + 0.2, low[1])
+    for sign in (-1, 1):
+        rect(cell, "met1", sign * side - 0.2, low[0], sign * side + 0.2, rows["vss"] + 0.5)
+
+    # power-down pulls under the rail, a's pmos in a tongue of the well and b's nmos at the mirrored place
+    # every wire that crosses the coupling tracks has its image on the other side, so that in and inb see the same load
+    pull_a = mos(cell, "pfet_01v8_lvt", drop_x - 0.64 - STRIP / 2, rows["pull"], 0.42, 0.35, 1, gate="bottom", dummies=False)
+    pull_b = mos(cell, "nfet_01v8", -drop_x - STRIP / 2, rows["pull"], 0.42, 0.15, 1, gate="bottom", dummies=False)
+    rect(cell, "nwell", pull_a.strips[0] - STRIP / 2 - 0.18, rows["pull"] - 0.2125, pull_a.strips[1] + STRIP / 2 + 0.18, -0.18)
+    pdb_x, pd_x = drop_x + 0.64, -drop_x - 0.64
+    gate_via(cell, pull_a, pdb_x)
+    gate_via(cell, pull_b, pd_x)
+
+    # well switches below the tracks: xwr from nw to vdd, and xwo from vddio in its own well
+    pdb_y = low[1] + 0.5
+    switch_x = pull_a.strips[0]
+    vddio_x = 12.0
+    well_switch = mos(cell, "nfet_01v8", switch_x - 0.44 - STRIP / 2, rows["switch"], 1.0, 0.15, 1, gate="bottom", dummies=False)
+    well_off = mos(cell, "pfet_01v8", vddio_x + 0.915, rows["switch"] + 0.58, 0.42, 0.15, 1, gate="bottom", dummies=False)
+    tap(cell, "n", vddio_x, well_off.bottom, vddio_x + 0.5, well_off.top)
+    rect(cell, "nwell", vddio_x - 0.18, well_off.bottom - 0.2125, well_off.strips[1] + STRIP / 2 + 0.18, well_off.top + 0.2125)
+    rect(cell, "met1", vddio_x, well_off.bottom + 0.07, well_off.strips[0] + 0.115, well_off.top - 0.07)
+    switch_gates = [(row.gates[0] + row.gates[-1]) / 2 for row in (well_switch, well_off)]
+    for row, x in zip((well_switch, well_off), switch_gates):
+        gate_via(cell, row, x)
+        column(cell, x, pdb_y, row.gate_y)
+        via_stack(cell, x, pdb_y, "met1", "met2")
+
+    # vdd down to both sources, vss up to b's pull, pdb and pd down from the gates
+    column(cell, switch_x, well_switch.top - 0.2, 0.25)
+    column(cell, pull_b.strips[1], low[1] - 0.1, pull_b.top - 0.2)
+    column(cell, pdb_x, pdb_y, pull_a.gate_y)
+    via_stack(cell, pdb_x, pdb_y, "met1", "met2")
+    pd_y = aligner_track - 0.7
+    column(cell, pd_x, pd_y, pull_b.gate_y)
+    wire(cell, "met2", 0.26, [(switch_gates[0], pdb_y), (switch_gates[1], pdb_y)])
+
+    # nw from the ends of the well tie down to the switches' drains
+    for x, row, drain in ((-well_x, well_switch, well_switch.strips[0]), (well_x, well_off, well_off.strips[1])):
+        y = (row.bottom + row.top) / 2
+        column(cell, x, y, 0.29)
+        wire(cell, "met1", 0.23, [(x, y), (drain, y)])
 
     # ports
     port(cell, "BA", "met1", ba.center().x, head_y)
@@ -550,6 +662,9 @@ def sopxo_buffer(layout):
     port(cell, "INB", "met1", -chain_x, junction)
     port(cell, "VDD", "met1", 0.0, 0.25)
     port(cell, "VSS", "met1", 0.0, rows["vss"] + 0.25)
+    port(cell, "PD", "met1", pd_x, pd_y + 0.1)
+    port(cell, "PDB", "met2", 0.0, pdb_y)
+    port(cell, "VDDIO", "met1", vddio_x + 0.25, (well_off.bottom + well_off.top) / 2)
     return cell
 
 
@@ -564,7 +679,7 @@ def sopxo_shifter(layout):
     nmos_top = 3.0
     pmos_bottom = 7.0
     rail = 8.6
-    edge = 8.2
+    edge = 9.1
     track = {"O": 4.0, "OB": 4.6, "Q": 5.5, "QB": 6.1}
     crossover = 0.5
 
@@ -572,19 +687,21 @@ def sopxo_shifter(layout):
     latch_p2 = mos(half, "pfet_01v8", grid(0) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
     latch_p1 = mos(half, "pfet_01v8", grid(3) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
     cross = mos(half, "pfet_01v8", grid(6) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
-    limiter = mos(half, "pfet_01v8", grid(9) - 0.145, pmos_bottom, 0.42, 1.0, 1, gate="bottom", dummies=False)
+    limiter = mos(half, "pfet_01v8", grid(11) - 0.145, pmos_bottom, 0.42, 1.0, 1, gate="bottom", dummies=False)
     latch_n2 = mos(half, "nfet_01v8", grid(0) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
     latch_n1 = mos(half, "nfet_01v8", grid(3) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
-    pull_down = mos(half, "nfet_01v8_lvt", grid(9) - 0.935, nmos_top - 2.0, 2.0, 0.5, 2, gate="top", dummies=False)
+    pull_down = mos(half, "nfet_01v8_lvt", grid(11) - 0.935, nmos_top - 2.0, 2.0, 0.5, 2, gate="top", dummies=False)
+    # reset nmos on o, whose image on ob has its gate on vss
+    reset = mos(half, "nfet_01v8", grid(6) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="bottom", dummies=False)
 
     # gates
     for row, x in ((latch_p2, grid(2)), (latch_n2, grid(2)), (latch_p1, grid(3)), (latch_n1, grid(3)),
-                   (cross, grid(6)), (limiter, grid(9)), (pull_down, grid(9))):
+                   (cross, grid(6)), (limiter, grid(11)), (pull_down, grid(11)), (reset, grid(5))):
         gate_via(half, row, x)
     column(half, grid(2), latch_n2.gate_y, latch_p2.gate_y)
     column(half, grid(3), latch_n1.gate_y, latch_p1.gate_y)
     column(half, grid(6), track["OB"], cross.gate_y)
-    column(half, grid(9), pull_down.gate_y, limiter.gate_y)
+    column(half, grid(11), pull_down.gate_y, limiter.gate_y)
 
     # drains up and down to the tracks
     pmos_middle = pmos_bottom + 0.42
@@ -593,13 +710,14 @@ def sopxo_shifter(layout):
     for x in pull_down.strips[0::2]:
         column(half, x, nmos_top - 1.0, track["O"])
     column(half, limiter.strips[1], track["O"], pmos_bottom + 0.21)
+    column(half, reset.strips[0], nmos_top - 0.21, track["O"])
 
     # series nodes between neighbouring pmos
     rect(half, "met1", latch_p2.strips[1] - 0.115, pmos_bottom + 0.2, latch_p1.strips[0] + 0.115, pmos_bottom + 0.64)
     rect(half, "met1", cross.strips[1] - 0.115, pmos_bottom + 0.1, limiter.strips[0] + 0.115, pmos_bottom + 0.39)
 
     # sources to the rails
-    for x in (latch_n2.strips[1], latch_n1.strips[0], pull_down.strips[1]):
+    for x in (latch_n2.strips[1], latch_n1.strips[0], pull_down.strips[1], reset.strips[1]):
         column(half, x, 0.25, nmos_top - 0.21)
     for x in (latch_p1.strips[1], cross.strips[0]):
         column(half, x, pmos_middle, rail)
@@ -608,7 +726,7 @@ def sopxo_shifter(layout):
     ends = {"O": limiter.strips[1], "OB": grid(6), "Q": grid(2), "QB": grid(4)}
     for name, y in track.items():
         rect(half, "met2", crossover - 0.13, y - 0.16, ends[name] + 0.13, y + 0.16)
-    contacts = [("O", grid(3)), ("O", limiter.strips[1]), ("OB", grid(6)), ("Q", grid(2)), ("QB", grid(0)), ("QB", grid(4))]
+    contacts = [("O", grid(3)), ("O", reset.strips[0]), ("O", limiter.strips[1]), ("OB", grid(6)), ("Q", grid(2)), ("QB", grid(0)), ("QB", grid(4))]
     contacts += [("O", x) for x in pull_down.strips[0::2]]
     for name, x in contacts:
         via_stack(half, x, track[name], "met1", "met2")
@@ -633,18 +751,23 @@ def sopxo_shifter(layout):
         rect(cell, "met3", -0.245, bottom - 0.245, 0.245, top + 0.245)
         rect(cell, "met3", -crossover, bottom - 0.245, 0.245, bottom + 0.245)
 
+    # reset gates, pd out to the o side's edge on met2 and the ob side's image down to vss
+    via_stack(cell, grid(5), reset.gate_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(grid(5), reset.gate_y), (edge - 0.13, reset.gate_y)])
+    column(cell, -grid(5), 0.25, reset.gate_y)
+
     # clk driver beyond the o side, gate on qb
     # qb's run out to the driver is drawn here and not in the half, so that q carries no copy of it
-    driver_p = mos(cell, "pfet_01v8", grid(14) - 0.145, pmos_bottom, 1.0, 0.15, 1, gate="bottom", dummies=False)
-    driver_n = mos(cell, "nfet_01v8", grid(14) - 0.145, nmos_top - 0.5, 0.5, 0.15, 1, gate="top", dummies=False)
-    gate_via(cell, driver_p, grid(14))
-    gate_via(cell, driver_n, grid(14))
-    column(cell, grid(14), driver_n.gate_y, driver_p.gate_y)
-    rect(cell, "met2", grid(4), track["QB"] - 0.16, grid(14) + 0.13, track["QB"] + 0.16)
-    via_stack(cell, grid(14), track["QB"], "met1", "met2")
-    column(cell, grid(15), nmos_top - 0.25, pmos_bottom + 0.5)
-    column(cell, grid(14), 0.25, nmos_top - 0.25)
-    column(cell, grid(14), pmos_bottom + 0.5, rail)
+    driver_p = mos(cell, "pfet_01v8", grid(16) - 0.145, pmos_bottom, 1.0, 0.15, 1, gate="bottom", dummies=False)
+    driver_n = mos(cell, "nfet_01v8", grid(16) - 0.145, nmos_top - 0.5, 0.5, 0.15, 1, gate="top", dummies=False)
+    gate_via(cell, driver_p, grid(16))
+    gate_via(cell, driver_n, grid(16))
+    column(cell, grid(16), driver_n.gate_y, driver_p.gate_y)
+    rect(cell, "met2", grid(4), track["QB"] - 0.16, grid(16) + 0.13, track["QB"] + 0.16)
+    via_stack(cell, grid(16), track["QB"], "met1", "met2")
+    column(cell, grid(17), nmos_top - 0.25, pmos_bottom + 0.5)
+    column(cell, grid(16), 0.25, nmos_top - 0.25)
+    column(cell, grid(16), pmos_bottom + 0.5, rail)
 
     # implants joined along each row, since the gaps between devices are under their spacing
     rect(cell, "nsdm", -edge, nmos_top - 0.625, edge, nmos_top + 0.125)
@@ -659,11 +782,224 @@ def sopxo_shifter(layout):
 
     # ports
     middle = (track["OB"] + track["Q"]) / 2
-    port(cell, "IN", "met1", -grid(9), middle)
-    port(cell, "INB", "met1", grid(9), middle)
-    port(cell, "CLK", "met1", grid(15), middle)
+    port(cell, "IN", "met1", -grid(11), middle)
+    port(cell, "INB", "met1", grid(11), middle)
+    port(cell, "CLK", "met1", grid(17), middle)
+    port(cell, "PD", "met2", edge - 0.3, reset.gate_y)
     port(cell, "VDDIO", "met1", 0.0, rail + 0.04)
     port(cell, "VSS", "met1", 0.0, 0.25)
+    return cell
+
+
+def sopxo_guard(layout):
+    cell = layout.create_cell("sopxo_guard")
+
+    def grid(index):
+        return 1.1 + PITCH * index
+
+    # rows and routing tracks, the i/o sense's pull-up stack and the hold-off resistor above the vddio rail,
+    # the hold-off capacitor and the sense's nmos under the vss rail
+    vss_y = 6.1
+    nmos_top = 8.9
+    pmos_bottom = 12.9
+    vddio_y = 14.2
+    stack_x, stack_y = 3.155, 14.8
+    res_x, res_y = 0.3, 23.0
+    track = {"ENB": 10.1, "DET": 10.7, "ONB": 10.7, "ON": 11.3, "H": 11.3, "HS": 11.9}
+    middle = 10.9
+    segments = 24
+    left = res_x - 0.45
+    right = res_x + (segments + 1) * RES_PITCH + RES_WIDTH + 0.45
+
+    def pair(index, n_width=0.42, p_width=0.84, length=0.15):
+        n_row = mos(cell, "nfet_01v8", grid(index) - 0.145, nmos_top - n_width, n_width, length, 1, gate="top", dummies=False)
+        p_row = mos(cell, "pfet_01v8", grid(index) - 0.145, pmos_bottom, p_width, length, 1, gate="bottom", dummies=False)
+        return n_row, p_row
+
+    def gate_column(rows, x):
+        for row in rows:
+            gate_via(cell, row, x)
+        column(cell, x, rows[0].gate_y, rows[1].gate_y)
+
+    def through(x):
+        column(cell, x, nmos_top - 0.21, pmos_bottom + 0.21)
+
+    # en inverter
+    en_n, en_p = pair(0)
+    gate_column((en_n, en_p), grid(2))
+    through(grid(0))
+
+    # core-present detector, xdn in the logic row on dm
+    enable_n, enable_p = pair(3, p_width=0.42)
+    gate_column((enable_n, enable_p), grid(3))
+    detector_n = mos(cell, "nfet_01v8_lvt", grid(7) - 0.145, nmos_top - 2.0, 2.0, 0.5, 4, gate="top", dummies=False)
+    vdd_x = detector_n.strips[1]
+    gate_via(cell, detector_n, vdd_x)
+    column(cell, vdd_x, detector_n.gate_y, middle + 0.2)
+    column(cell, grid(4), nmos_top - 0.21, track["DET"])
+    for x in detector_n.strips[0::2]:
+        column(cell, x, nmos_top - 1.0, track["DET"])
+
+    # on, a nor of det and enb
+    nor_n2, nor_p2 = pair(25)
+    nor_n1, nor_p1 = pair(28)
+    gate_column((nor_n2, nor_p2), grid(27))
+    gate_column((nor_n1, nor_p1), grid(28))
+    rect(cell, "met1", grid(26) - 0.115, pmos_bottom + 0.1, grid(28) + 0.115, pmos_bottom + 0.39)
+    through(grid(25))
+    column(cell, grid(29), nmos_top - 0.21, track["ON"])
+
+    # onb inverter
+    onb_n, onb_p = pair(31)
+    gate_column((onb_n, onb_p), grid(33))
+    through(grid(31))
+
+    # h pull-up and hs pull-down on onb, the nmos turned so that h and hs leave on separate strips
+    hold_p = mos(cell, "pfet_01v8", grid(34) - 0.145, pmos_bottom, 0.84, 0.15, 1, gate="bottom", dummies=False)
+    hold_n = mos(cell, "nfet_01v8", grid(34) - 0.145, nmos_top - 0.42, 0.42, 0.15, 1, gate="top", dummies=False)
+    gate_column((hold_n, hold_p), grid(36))
+    column(cell, grid(34), track["H"], pmos_bottom + 0.21)
+    column(cell, grid(35), nmos_top - 0.21, track["HS"])
+
+    # two inverters square h up, the first one long because h passes its threshold slowly
+    square_n = mos(cell, "nfet_01v8", grid(37) - 0.145, nmos_top - 0.42, 0.42, 1.0, 1, gate="top", dummies=False)
+    square_p = mos(cell, "pfet_01v8", grid(37) - 0.145, pmos_bottom, 0.42, 1.0, 1, gate="bottom", dummies=False)
+    gate_column((square_n, square_p), grid(37))
+    hb_x = square_n.strips[1]
+    through(hb_x)
+    out_n, out_p = pair(42)
+    gate_column((out_n, out_p), grid(42))
+    rect(cell, "met1", hb_x - 0.115, track["ENB"] - 0.115, grid(42) + 0.115, track["ENB"] + 0.115)
+    through(grid(43))
+
+    # sources to the rails
+    for x in (en_n.strips[1], enable_n.strips[0], nor_n2.strips[1], nor_n1.strips[0], onb_n.strips[1],
+              hold_n.strips[0], square_n.strips[0], out_n.strips[0]):
+        column(cell, x, vss_y + 0.15, nmos_top - 0.21)
+    for x in (en_p.strips[1], enable_p.strips[0], nor_p1.strips[1], onb_p.strips[1], hold_p.strips[1],
+              square_p.strips[0], out_p.strips[0]):
+        column(cell, x, pmos_bottom + 0.21, vddio_y + 0.15)
+
+    # pull-up stack, xdp6 to xdp1 from det up to ds in rows that share their gate bars, and the sense pmos above them
+    # each row is one 15 um gate, and the rows turn at alternate ends
+    # det takes the row next to the rail, because its pull-up is weak and every femtofarad on it slows the ramp
+    stack = []
+    y = stack_y
+    for index in range(6):
+        gate = "top" if index % 2 == 0 else "bottom"
+        stack.append(mos(cell, "pfet_01v8_lvt", stack_x, y, 0.42, 15.0, 1, gate=gate, dummies=False))
+        y += 0.42 + (0.81 if index % 2 == 0 else 0.47)
+    sense_p = mos(cell, "pfet_01v8", stack_x, y, 0.42, 15.0, 1, gate="top", dummies=False)
+    for index in range(5):
+        x = stack[index].strips[1 if index % 2 == 0 else 0]
+        column(cell, x, stack[index].bottom + 0.21, stack[index + 1].bottom + 0.21)
+    stack_left = stack[0].strips[0]
+    rect(cell, "lvtn", stack_x - 0.18, stack_y - 0.18, stack[-1].strips[1] + STRIP / 2 + 0.18, stack[-1].top + 0.18)
+
+    # the stack's gates on vss, a spine over the rows and met3 down to the vss rail
+    spine_x = 10.9
+    for row in stack[0::2]:
+        gate_via(cell, row, spine_x)
+    column(cell, spine_x, stack[0].gate_y, stack[4].gate_y)
+    via_stack(cell, spine_x, stack[0].gate_y, "met1", "met3")
+    via_stack(cell, spine_x, vss_y + 0.04, "met1", "met3")
+    wire(cell, "met3", 0.3, [(spine_x, vss_y + 0.04), (spine_x, stack[0].gate_y)])
+
+    # ds from xde up past the stack on met2, det from the bottom row down on met3 to its track
+    ds_y = stack[5].bottom + 0.21
+    via_stack(cell, grid(4), pmos_bottom + 0.21, "met1", "met2")
+    via_stack(cell, stack_left, ds_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(grid(4), pmos_bottom + 0.21), (grid(4), ds_y), (stack_left, ds_y)])
+    det_y = stack[0].bottom + 0.21
+    via_stack(cell, stack_left, det_y, "met1", "met3")
+    via_stack(cell, stack_left, track["DET"], "met2", "met3")
+    wire(cell, "met3", 0.3, [(stack_left, det_y), (stack_left, track["DET"])])
+
+    # sense pmos as a diode on g, its source out to the vddio run
+    sense_y = sense_p.bottom + 0.21
+    gate_via(cell, sense_p, sense_p.strips[1])
+    column(cell, sense_p.strips[1], sense_y, sense_p.gate_y)
+    wire(cell, "met1", 0.23, [(left + 0.15, sense_y), (sense_p.strips[0], sense_y)])
+
+    # hold-off resistor, its ends on met2 down to h and hs, the dummies on vddio
+    (hs_end, h_end), spare = res_high_po(cell, res_x, res_y, 1003.0, segments)
+    for head in (hs_end, h_end):
+        via_stack(cell, head.center().x, head.center().y, "met1", "met2")
+    h_x, hs_x = h_end.center().x, hs_end.center().x
+    wire(cell, "met2", 0.26, [(hs_x, hs_end.center().y), (hs_x, track["HS"])])
+
+    # tracks on met2 with their contacts
+    spans = {"ENB": (grid(0), grid(27)), "DET": (grid(4), grid(28)), "ONB": (grid(31), grid(36)),
+             "ON": (grid(25), grid(33)), "H": (grid(34), h_x), "HS": (hs_x, grid(35))}
+    for name, (start, end) in spans.items():
+        rect(cell, "met2", start - 0.13, track[name] - 0.16, end + 0.13, track[name] + 0.16)
+    contacts = [("ENB", grid(0)), ("ENB", grid(3)), ("ENB", grid(27)), ("DET", grid(4)),
+                ("DET", grid(28)), ("ON", grid(25)), ("ON", grid(29)), ("ON", grid(33)), ("ONB", grid(31)),
+                ("ONB", grid(36)), ("H", grid(34)), ("H", grid(37)), ("HS", grid(35))]
+    contacts += [("DET", x) for x in detector_n.strips[0::2]]
+    for name, x in contacts:
+        via_stack(cell, x, track[name], "met1", "met2")
+    for run in (left, right - 0.3):
+        rect(cell, "met1", run, vddio_y, run + 0.3, res_y + 2 * RES_HEAD + 1003.0 / segments)
+    for head in spare:
+        run = left if head.center().x < h_x else right - 0.3
+        rect(cell, "met1", min(head.left, run), head.bottom, max(head.right, run + 0.3), head.top)
+
+    # hold-off capacitor, a 10 by 10 um gate in two fingers, its diffusion on vss
+    capacitor = mos(cell, "nfet_01v8", res_x, 0.0, 5.0, 10.0, 2, gate="top", dummies=False)
+    for x in capacitor.strips:
+        column(cell, x, 0.2, vss_y + 0.15)
+    gate_via(cell, capacitor, h_x)
+    via_stack(cell, h_x, capacitor.gate_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(h_x, capacitor.gate_y), (h_x, h_end.center().y)])
+
+    # sense nmos and its mirror under the capacitor, sharing the gate bar on g, with a second substrate tie below
+    # xsn's drain joins the bar at its right end, where g comes down from the sense pmos on met3
+    sense_n = mos(cell, "nfet_01v8_lvt", stack_x, -1.0, 0.42, 15.0, 1, gate="bottom", dummies=False)
+    mirror = mos(cell, "nfet_01v8_lvt", stack_x, sense_n.bottom - 0.81 - 12.0, 12.0, 15.0, 1, gate="top", dummies=False)
+    g_x = sense_n.strips[1]
+    gate_via(cell, sense_n, g_x)
+    column(cell, g_x, sense_n.gate_y, sense_n.bottom + 0.21)
+    via_stack(cell, g_x, sense_n.gate_y, "met1", "met3")
+    via_stack(cell, g_x, sense_p.gate_y, "met1", "met3")
+    wire(cell, "met3", 0.3, [(g_x, sense_n.gate_y), (g_x, sense_p.gate_y)])
+    low = (mirror.bottom - 0.71, mirror.bottom - 0.38)
+    tap(cell, "p", left, low[0], right, low[0] + 0.29)
+    rect(cell, "met1", left, low[0], right, low[1])
+    for x in (capacitor.strips[0], capacitor.strips[-1]):
+        column(cell, x, low[0] + 0.15, 0.2)
+    column(cell, mirror.strips[1], low[0] + 0.15, mirror.top - 0.2)
+    wire(cell, "met1", 0.23, [(capacitor.strips[0], sense_n.bottom + 0.21), (sense_n.strips[0], sense_n.bottom + 0.21)])
+
+    # dm from xdn's sources down to the mirror's drain on met2
+    dm_y = nmos_top - 1.6
+    dm_drop = (mirror.top + mirror.bottom) / 2 + 4.0
+    for x in detector_n.strips[1::2]:
+        via_stack(cell, x, dm_y, "met1", "met2")
+    wire(cell, "met2", 0.26, [(detector_n.strips[3], dm_y), (detector_n.strips[1], dm_y), (detector_n.strips[1], dm_drop),
+                              (mirror.strips[0], dm_drop)])
+    via_stack(cell, mirror.strips[0], dm_drop, "met1", "met2")
+
+    # implants joined along each row, since the gaps between devices are under their spacing
+    rect(cell, "nsdm", left, nmos_top - 0.545, right, nmos_top + 0.125)
+    rect(cell, "psdm", left, pmos_bottom - 0.125, right, pmos_bottom + 0.965)
+
+    # vss with the substrate tie, and vddio with the well tie, the well reaching over the stack
+    tap(cell, "p", left, vss_y, right, vss_y + 0.29)
+    rect(cell, "met1", left, vss_y - 0.21, right, vss_y + 0.29)
+    tap(cell, "n", left, vddio_y, right, vddio_y + 0.29)
+    rect(cell, "met1", left, vddio_y - 0.21, right, vddio_y + 0.29)
+    rect(cell, "nwell", left - 0.18, pmos_bottom - 0.4, right + 0.18, sense_p.top + 0.2125)
+    rect(cell, "psdm", stack_x - 0.125, stack_y - 0.125, sense_p.strips[1] + STRIP / 2 + 0.125, sense_p.top + 0.125)
+    rect(cell, "nsdm", stack_x - 0.125, mirror.bottom - 0.125, sense_n.strips[1] + STRIP / 2 + 0.125, capacitor.bottom)
+
+    # ports
+    port(cell, "EN", "met1", grid(2), middle)
+    port(cell, "VDD", "met1", vdd_x, middle)
+    port(cell, "ON", "met1", grid(25), middle)
+    port(cell, "ON_HOLD", "met1", grid(43), middle)
+    port(cell, "VDDIO", "met1", (left + right) / 2, vddio_y + 0.04)
+    port(cell, "VSS", "met1", (left + right) / 2, vss_y + 0.04)
     return cell
 
 
@@ -815,7 +1151,7 @@ def sopxo_bank(layout):
     return cell
 
 
-BLOCKS = [sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter, sopxo_bank]
+BLOCKS = [sopxo_amp, sopxo_bias, sopxo_buffer, sopxo_shifter, sopxo_guard, sopxo_bank]
 
 
 def main(folder):

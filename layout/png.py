@@ -29,6 +29,8 @@ STYLE = [
     ((71, 20), 0x80ff80, 15),
 ]
 SIZE = 900
+# labels are drawn in screen pixels to the right of their points, so the picture keeps this much room around the cell
+MARGIN = 40
 
 
 def render(gds, png):
@@ -55,12 +57,12 @@ def render(gds, png):
         view.insert_layer(view.end_layers(), layer)
 
     view.max_hier()
-    view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    scale = SIZE / max(box.width(), box.height())
+    scale = (SIZE - 2 * MARGIN) / max(box.width(), box.height())
+    box = box.enlarged(MARGIN / scale, MARGIN / scale)
     width = max(100, int(box.width() * scale))
     height = max(100, int(box.height() * scale))
-    view.save_image_with_options(str(png), width, height, 1, 1, 0, db.DBox(), False)
+    view.save_image_with_options(str(png), width, height, 1, 1, 0, box, False)
 
 
 def main(source, target):

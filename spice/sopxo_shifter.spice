@@ -1,4 +1,4 @@
-.subckt sopxo_shifter IN INB CLK VDDIO VSS
+.subckt sopxo_shifter IN INB CLK PD VDDIO VSS
 * pull-downs
 * l 0.5 sits about 0.1 V lower in threshold than l 0.15 (halo implant), and w 4 sinks about 6 uA at ss_cold, 0.6 V in
 xnb OB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,6 +26,11 @@ xrp1 RS O VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xrp2 QB Q RS VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrn1 QB O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset
+* pd pulls o low, so the latch resets and clk stays low even with the core rail down; xrsb only balances ob
+xrs O PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsb OB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clk driver
 * a few femtofarads of clkbuf_4 input, so one small inverter is enough
