@@ -4,7 +4,9 @@ sopxo negative resistance at 39 MHz
 .param board=0
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
-xdut xi xo clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo
+xdut xi xo clkraw pd vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo_analog
+* pd low, as the ctrl holds it while running
+rpd pd 0 1k
 .include benches/trim_middle.spice
 * crystal shunt capacitance
 c0 xi xo 1.5p

@@ -5,9 +5,11 @@ sopxo bias-loop stability
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 vload vload 0 {vddio}
-xdut xi xo xf clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo_core
+xdut xi xo xf clkraw pd vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo_core
+rpd pd 0 1k
 .include benches/trim_middle.spice
-xload clk 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
+* a kit buffer's input in the place of the ctrl
+xload clkraw 0 0 vload vload clkout sky130_fd_sc_hd__clkbuf_4
 cout clkout 0 10f
 
 * loop broken in series with rf at its xo end, where the impedance looking back is far below rf

@@ -2,7 +2,9 @@ sopxo load trim, reactance and negative resistance at every code
 .include spice/sopxo.spice
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
-xdut xi xo clk vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo
+xdut xi xo clkraw pd vdd vddio 0 trim0 trim1 trim2 trim3 trim4 trim5 sopxo_analog
+* pd low, as the ctrl holds it while running
+rpd pd 0 1k
 
 * trim bits from vddio-level sources through 1 kohm, set by the loop below
 vtrim0 tin0 0 0

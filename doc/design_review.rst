@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 to R6, doc/review_revision.md). Finding L1 comes from reading the drawn blocks against the architecture's section on layout. Findings T1 and T5 come from the review of the plan's load trim, and T6 to T11 from a review of the as-built bank, its benches and rows, by reading and hand calculation with short runs on the extracted core and the schematic bank. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan (findings 1 to 8), and again by a second reading of the plan (findings 9 to 12). The split-biased buffer with its duty pump had its own review with short simulations of the schematic (findings 13 to 20), and finding 21 came from the crossing runs. The pump was then dropped. The plan's review of the buffer change and the reference crossing gave findings B1 to B5. The as-built buffer that compares XI with XO was reviewed with simulations of the schematic (findings C1 to C7, doc/review_buffer.md), and the revision that answered them was reviewed again (findings R1 to R6, doc/review_revision.md). Finding L1 comes from reading the drawn blocks against the architecture's section on layout. Findings T1 and T5 come from the review of the plan's load trim, and T6 to T11 from a review of the as-built bank, its benches and rows, by reading and hand calculation with short runs on the extracted core and the schematic bank. Findings T2 to T4 come from the review of the plan's enable, ready flag and gated CLK, and E1 to E3 from a review of that part as built (the guard, the power-down devices and the ctrl's RTL and routed netlist), by reading, hand calculation and short ngspice runs on the schematic with the flow's netlist. Each finding names the failing case, its severity, the fix taken (or the reason for none) and the run or test that covers it. "Open" marks a case that still fails and stands in signoff/pending.
 
 Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs named ``osc tt`` and so on are ``signoff sim signoff/sopxo.toml BENCH --corner CORNER``, and the rows named as covers run in ``signoff run`` on the extracted netlists of the drawn blocks. ``make square`` writes doc/square.md from the square bench (sopxo_bias, sopxo_buffer and sopxo_shifter alone on ideal sines, schematic).
 
@@ -249,6 +249,36 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - low
      - The text was corrected. The loss is about 0.2 uW a holder, a few ohm of series loss at R_S 10 ohm, and is inside the osc and sustain rows, which run at the middle code. A plate bias that keeps every junction reverse-biased at 0.8 V would need a level near VDDIO / 2 and was not built.
      - Rows sustain and clk_cycles at 0.8 V (middle code); not run at the code ends at 0.8 V.
+   * - T2
+     - The kit's clock gate (dlclkp) takes its enable only while its clock is low and has no reset. With CLK_RAW resting high, which its level at rest allows, CLK is unknown with EN low, and an EN fall while CLK_RAW is stuck high waits for an edge that never comes and leaves the core on.
+     - high
+     - PD resets the shifter's latch (xrs pulls O low), so CLK_RAW is low whenever PD is high and the gate takes 0 with no clock running. PD rises at a falling edge of CLK_RAW once the gate has closed, or when ON_HOLD falls 0.6 to 0.9 us after ON (guard_holdoff), whichever comes first.
+     - Rows logic_failures and logic_unknown (scenarios reset and frozen of the logic bench); rows disable_last_high, disable_runts, disable_edges, disable_pd and off_current (disable bench with CLK_RAW running and frozen high, every corner, whole ctrl at transistor level).
+   * - T3
+     - EN is the only reset. A ramp of both rails with EN high, or a drop of the core rail with EN and VDDIO high, leaves the counter and READY at random, so READY can pass the build-up clock of finding R1.
+     - high
+     - sopxo_guard makes ON from EN, a core-present detector (an lvt nMOS gated by VDD against a weak pull-up from VDDIO) and a sense of the I/O rail (finding E2). ON is the ctrl's asynchronous reset. The specification's start-up runs with EN high.
+     - Logic bench scenarios power_up_core_absent and dropout; rows guard_trip, guard_io_trip and guard_ramp_reset (signoff/sopxo_guard.toml); rows startup_amp, startup_buffer and quiet_start with EN high.
+   * - T4
+     - The whole ctrl at transistor level is about 900 transistors, several times the analog core, and in each of the 50 osc runs it would take CI far past its budget.
+     - high
+     - The osc and startup benches carry the ctrl's clock netlist (sopxo_ctrl_clock, 13 cells, 156 transistors: the two clock gates, the gate's enable and the READY flop held at 1 by .ic, the latch and the port buffers), written by sopxo.ctrlnet from the routed netlist. The whole ctrl runs in the enable, ready and disable benches, and the counter is proven in Icarus. The osc and sustain runs take a 100 ps step with the trapezoidal error removed from the record's steps, and the sustain runs leave the ctrl out.
+     - CI wall and CPU time printed by .ci/run and recorded in the README; one osc run timed on its own.
+   * - E1
+     - A runt on CLK at the disable. In the first RTL the on_seen latch took ON straight, so PD rose 0.35 to 0.77 ns after ON, while READY's clear reached the clock gate 0.9 to 1.6 ns after ON. With ON falling in the last half nanosecond before a CLK_RAW rise, the gate had latched READY high and PD then cut CLK_RAW's high phase: 2.9 ns of CLK high at tt and 1.6 ns at ff_hot against 12.9 and 13.3 ns (review runs, schematic with the flow's netlist).
+     - high
+     - The clock gate's enable is a copy of READY taken at each rising edge of CLK_RAW (gate_enable), so it never changes near an edge, and on_seen takes ON or that copy while CLK_RAW is low. PD can then rise only in a low phase that the gate entered closed, and CLK gives one more whole high phase after EN falls. ON_HOLD clears the copy at power-up and after a frozen disable.
+     - Logic bench (switch_off and pulse checks against the reference model); rows disable_last_high, disable_runts and disable_edges (EN falling 250 ns into the run); ``make disable-phase`` (doc/disable_phase.md, EN falling 0.1 to 6 ns ahead of a rising edge at tt, ss_cold and ff_hot, not in CI); the flow's setup and hold rows, which include the gates' clock-gating checks.
+   * - E2
+     - The first core-present detector never reset the ctrl during a ramp. Its pull-up's gate was on VDD, so its drive was VDDIO less VDD, and with both rails ramping together the detector node never passed 0.15 V, so ON followed EN from about 0.5 V of VDDIO at tt. With the core rail from a regulator on VDDIO the same held. A register that powers up at 1 then stays there.
+     - high
+     - A sense of the I/O rail: a pMOS and an nMOS threshold in series across VDDIO, whose current a mirror (xdg) puts in series with the core detector's pull-down, against a pull-up of six pfet_01v8_lvt of L 15 um with their gates on VSS. ON is low from about 0.4 V of VDDIO until 1.0 to 1.3 V (DC sweep, schematic, corners and crossings) and stays low from 1.05 to 1.2 V in ramps of both rails together, of the core rail 0.2 V behind VDDIO, and of VDDIO under a present core rail (schematic). doc/failures.md keeps the first cut.
+     - Rows guard_io_trip and guard_ramp_reset (signoff/sopxo_guard.toml, extracted guard); the logic bench's power-up scenarios. A ramp of the whole macro with its registers forced into a wrong state was not run.
+   * - E3
+     - The L 0.5 um pfet_01v8_hvt of the hold-repair cell dlygate4sd3_1 falls in a model bin (phighvt_model.46) whose parameters ngspice's check rejects at ss. The cell alone leaked 70 nA at ss_cold against 9.5 pA at tt, and every ss figure through READY's reset path came from that bin.
+     - low
+     - The flow may not use dlygate4sd3_1 or clkdlybuf4s50_1 and _2, the kit's cells with such a device.
+     - The flow's netlist (build/flow), which holds none of them; the enable, ready and disable rows at ss_cold.
    * - L1
      - The mirror diode xmd is drawn in sopxo_bias with end dummies, apart from its copies (the amplifier's nMOS in sopxo_amp, the buffer's tail and load-bias units in sopxo_buffer), so a threshold gradient across the core adds to the mirror ratio. The architecture asks for the diode among its copies or in a common-centroid pair with a matched unit.
      - medium

@@ -23,6 +23,8 @@ ESTIMATES = [
     ("rn_error_pct", "model against transistors", "%", "{:.2f}"),
     ("estimate_tau_rs60_us", "start-up time constant, R_S 60 ohm", "us", "{:.1f}"),
     ("estimate_tau_rs10_us", "start-up time constant, R_S 10 ohm", "us", "{:.1f}"),
+    ("estimate_ready_rs60_us", "EN to READY from thermal noise, R_S 60 ohm", "us", "{:.0f}"),
+    ("estimate_ready_rs10_us", "EN to READY from thermal noise, R_S 10 ohm", "us", "{:.0f}"),
     ("estimate_xi_amplitude_rs60_v", "running XI amplitude, R_S 60 ohm", "V peak", "{:.3f}"),
     ("estimate_xi_amplitude_rs10_v", "running XI amplitude, R_S 10 ohm", "V peak", "{:.3f}"),
     ("estimate_xo_noise_nv", "amplifier noise at XO, 39 MHz", "nV/rtHz", "{:.2f}"),

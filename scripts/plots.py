@@ -30,8 +30,8 @@ PERIOD = 1 / 39e6
 CLK_CYCLES = 4
 RAMP_END = 10e-6
 NODES = ["xi", "ng", "ba", "bb"]
-SETTLE_FIGURES = ["amp_settle_us", "buffer_settle_us", "clk_edges_rest"]
-DRAWN = ["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_shifter", "sopxo_bank"]
+SETTLE_FIGURES = ["amp_settle_us", "buffer_settle_us", "raw_edges_rest"]
+DRAWN = ["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_shifter", "sopxo_bank", "sopxo_guard"]
 SIZE = (6, 3.5)
 DPI = 100
 DOC = kit.ROOT / "doc"
@@ -272,7 +272,7 @@ def layout_plot():
 
     # the wide blocks are stacked on the left, the tall ones stand beside them, and the bank's two arrays on the right
     figure, panels = plt.subplot_mosaic([["sopxo_amp", "sopxo_bias", "sopxo_buffer", "sopxo_bank"],
-                                         ["sopxo_shifter", "sopxo_bias", "sopxo_buffer", "sopxo_bank"]],
+                                         ["sopxo_shifter", "sopxo_guard", "sopxo_buffer", "sopxo_bank"]],
                                         figsize=(SIZE[0] + 3, SIZE[1]), width_ratios=[2.6, 0.8, 1.2, 3.0])
     for block, picture in pictures.items():
         panels[block].imshow(picture, interpolation="antialiased")
@@ -359,7 +359,7 @@ def trim_plot(results):
 
 # generated table
 
-def write_table(rn, clk, startup, noise, trimmed):
+def write_table(rn, clk, startup, noise, trimmed, sequence):
     rn_results, rn_values = rn
     vddio = {corner: f"{supplies(corner)[1]:g} V" for corner in CORNERS}
     lines = [
@@ -377,8 +377,12 @@ def write_table(rn, clk, startup, noise, trimmed):
         f"VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, crystal at rest, 30 us run | {shared_netlist(run[0] for run in startup.values())} |",
         f"| plot_trim.png | model | {', '.join(CORNERS)} | VDD {supplies('tt')[0]:g} V, every trim code, no board "
         f"capacitance | {shared_netlist(trimmed[0].values())} |",
-        "", "layout_sopxo_core.png places the drawings of the five blocks side by side (layout_sopxo_amp.png, "
-        "layout_sopxo_bias.png, layout_sopxo_buffer.png, layout_sopxo_shifter.png and layout_sopxo_bank.png). "
+        f"| plot_sequence.png | ready, disable | tt | VDD {supplies('tt')[0]:g} V, R_S {RS} ohm, the whole ctrl at "
+        f"transistor level; READY with the counter set four edges short, EN falling with the crystal running and "
+        f"with CLK_RAW frozen high | {shared_netlist(sequence)} |",
+        "", "layout_sopxo_core.png places the drawings of the six blocks side by side (layout_sopxo_amp.png, "
+        "layout_sopxo_bias.png, layout_sopxo_buffer.png, layout_sopxo_shifter.png, layout_sopxo_bank.png and "
+        "layout_sopxo_guard.png). "
         "Each is scaled to its own frame, so the blocks are not drawn to a common scale.",
         "", "## R_N against core supply", "",
         f"The dashed line in the plot is the {limit('rn_0v6', 'min'):g} ohm minimum of the rows at 0.6 and 0.8 V.", "",
@@ -388,20 +392,20 @@ def write_table(rn, clk, startup, noise, trimmed):
               for vdd in SUPPLIES]
 
     lines += ["", "## CLK duty cycle", "",
-              "Each figure is the lowest or highest duty cycle of the 200 crystal cycles that follow 20 settling "
+              "Each figure is the lowest or highest duty cycle of the 200 crystal cycles that follow 60 settling "
               "cycles.", "",
               "| Corner | VDDIO | Lowest duty (%) | Highest duty (%) |", "|---|---|---|---|"]
     lines += [f"| {corner} | {vddio[corner]} | {clk[corner][1][0]:.2f} | {clk[corner][1][1]:.2f} |"
               for corner in CORNERS]
 
     lines += ["", "## Start-up", "",
-              "The settling times count from the end of the supply ramp, and the edges are those of CLK in the "
-              "last 10 us of the run.", "",
-              "| Corner | Amplifier settling, XI and NG (us) | Buffer settling, BA and BB (us) | CLK edges at rest |", "|---|---|---|---|"]
+              "The settling times count from the end of the supply ramp, and the edges are those of the shifter's "
+              "output CLK_RAW in the last 10 us of the run.", "",
+              "| Corner | Amplifier settling, XI and NG (us) | Buffer settling, BA and BB (us) | CLK_RAW edges at rest |", "|---|---|---|---|"]
     for corner in CORNERS:
         figures = startup[corner][1]
         lines.append(f"| {corner} | {figures['amp_settle_us']:.3g} | {figures['buffer_settle_us']:.3g} | "
-                     f"{figures['clk_edges_rest']:.0f} |")
+                     f"{figures['raw_edges_rest']:.0f} |")
     noise_results, estimates = noise
     lines += ["", "## Phase-noise estimate", "",
               f"plot_phase_noise.png comes from the model bench ({shared_netlist(noise_results.values())}) at each "
@@ -435,6 +439,43 @@ def write_table(rn, clk, startup, noise, trimmed):
     print("wrote doc/plots.md", flush=True)
 
 
+# enable, ready and disable
+
+TRACES = [("en", "EN"), ("pd", "PD"), ("clkraw", "CLK_RAW"), ("clk", "CLK"), ("ready", "READY")]
+
+
+def record(result, folder_pattern):
+    files = sorted(result["folder"].glob(f"{folder_pattern}/sequence.dat"))
+    if len(files) != 1:
+        raise PlotError(f"{result['folder']}: {len(files)} records {folder_pattern}/sequence.dat, exactly one is needed")
+    return read_wrdata(files[0], ["clk", "clkraw", "ready", "vddio"])
+
+
+def sequence_plot():
+    ready = simulate("ready", "tt")
+    disable = simulate("disable", "tt", {"frozen": [0, 1]}, cores=2)
+    panels = [("READY rising, counter set four edges short", record(ready, "*"), (0, 400e-9), 1e9, "ns"),
+              ("EN falling, crystal running", record(disable, "*frozen_0*"), (150e-9, 400e-9), 1e9, "ns"),
+              ("EN falling, CLK_RAW frozen high", record(disable, "*frozen_1*"), (0.2e-6, 2.0e-6), 1e6, "us")]
+    figure, columns = plt.subplots(1, 3, figsize=(9, 3.5), sharey=True)
+    for axes, (title, data, (start, stop), scale, unit) in zip(columns, panels):
+        time, vddio = data["time"], float(np.median(data["vddio"]))
+        window = (time >= start) & (time <= stop)
+        for row, (name, label) in enumerate(TRACES):
+            if name not in data:
+                continue
+            axes.plot(scale * time[window], data[name][window] / vddio - 1.4 * row, lw=0.8, color="k")
+        axes.set_title(title, fontsize=8)
+        axes.set_xlabel(f"time ({unit})", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    columns[0].set_yticks([-1.4 * row + 0.5 for row in range(len(TRACES))], [label for _, label in TRACES], fontsize=8)
+    figure.suptitle(f"Enable sequence at tt, whole ctrl at transistor level, {ready['netlist']}", fontsize=8)
+    figure.tight_layout()
+    save(figure, "plot_sequence.png")
+    return ready, disable
+
+
 def main():
     try:
         rn = rn_plot()
@@ -442,8 +483,9 @@ def main():
         startup = startup_plot()
         noise = noise_plot()
         trimmed = trim_plot(noise[0])
+        sequence = sequence_plot()
         layout_plot()
-        write_table(rn, clk, startup, noise, trimmed)
+        write_table(rn, clk, startup, noise, trimmed, sequence)
     except (PlotError, WaveformError, OSError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1

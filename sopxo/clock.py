@@ -111,14 +111,31 @@ def growth_resistance(time, imot, boundaries, lm):
     return 2 * lm * slope
 
 
-def frequency_offset(boundaries, nominal):
-    """Offset of the mean crystal frequency over the window from nominal, in ppm."""
-    frequency = (boundaries.size - 1) / (boundaries[-1] - boundaries[0])
+def frequency_offset(boundaries, nominal, lag=0.0):
+    """Offset of the mean crystal frequency over the window from nominal, in ppm, with a fractional lag taken out."""
+    frequency = (boundaries.size - 1) / (boundaries[-1] - boundaries[0]) / (1 - lag)
     return 1e6 * (frequency / nominal - 1)
 
 
-def measure_clock(columns, settle=20, cycles=200, lm=None, nominal=None):
-    """All figures of the oscillator bench, as an ordered dict of name to value."""
+def trapezoidal_lag(time, start, stop, frequency):
+    """Fraction by which the trapezoidal rule slows a resonator over [start, stop].
+
+    A step h turns the phase by 2 atan(w h / 2), short of w h by (w h)^3 / 12, so over the window the
+    frequency reads low by (w^2 / 12) sum(h^3) / sum(h), from the record's own steps.
+    """
+    edges = time[(time >= start) & (time <= stop)]
+    if edges.size < 2:
+        raise WaveformError("the window holds fewer than two time points")
+    steps = np.diff(edges)
+    omega = 2 * np.pi * frequency
+    return omega ** 2 / 12 * np.sum(steps ** 3) / np.sum(steps)
+
+
+def measure_clock(columns, settle=20, cycles=200, lm=None, nominal=None, trapezoidal=False):
+    """All figures of the oscillator bench, as an ordered dict of name to value.
+
+    With trapezoidal, the record is taken as one of ngspice's trapezoidal rule, and freq_ppm has its lag removed.
+    """
     if settle < 1:
         raise WaveformError("at least one crystal cycle must be skipped, because the cycle boundaries "
                             "for counting can move up to one period before the window")
@@ -144,7 +161,11 @@ def measure_clock(columns, settle=20, cycles=200, lm=None, nominal=None):
         "drive_uw": 1e6 * window_average(time, pdrive, start, stop),
     }
     if nominal is not None:
-        figures["freq_ppm"] = frequency_offset(boundaries, nominal)
+        lag = 0.0
+        if trapezoidal:
+            lag = trapezoidal_lag(time, start, stop, (boundaries.size - 1) / (stop - start))
+            figures["trap_ppm"] = 1e6 * lag
+        figures["freq_ppm"] = frequency_offset(boundaries, nominal, lag)
     if lm is not None:
         figures["growth_ohm"] = growth_resistance(time, imot, boundaries, lm)
     return figures
@@ -165,6 +186,8 @@ def main(argv=None):
     parser.add_argument("--lm", type=float, help="motional inductance [H], reports growth_ohm")
     parser.add_argument("--nominal", type=float,
                         help="crystal frequency at its rated load [Hz], reports freq_ppm")
+    parser.add_argument("--trapezoidal", action="store_true",
+                        help="remove the trapezoidal rule's lag from freq_ppm, from the record's steps")
     runlog.add_option(parser)
     arguments = parser.parse_args(argv)
 
@@ -175,8 +198,10 @@ def main(argv=None):
             raise WaveformError(f"--lm must be positive, got {arguments.lm:g}")
         if arguments.nominal is not None and not arguments.nominal > 0:
             raise WaveformError(f"--nominal must be positive, got {arguments.nominal:g}")
+        if arguments.trapezoidal and arguments.nominal is None:
+            raise WaveformError("--trapezoidal corrects freq_ppm, so it needs --nominal")
         figures = measure_clock(read_wrdata(path, COLUMNS), arguments.settle, arguments.cycles, arguments.lm,
-                                arguments.nominal)
+                                arguments.nominal, arguments.trapezoidal)
     except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.clock: error: {error}", file=sys.stderr)
         return 2

@@ -49,7 +49,7 @@ def header(corner, vdd=None, vddio=None, stdcells=False, seed=None):
     return "\n".join(lines) + "\n"
 
 
-CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_bank", "sopxo_buffer", "sopxo_shifter")
+CELLS = ("sopxo_amp", "sopxo_bias", "sopxo_caps", "sopxo_bank", "sopxo_buffer", "sopxo_shifter", "sopxo_guard")
 
 
 def bench_body(name):
@@ -62,8 +62,9 @@ def bench_body(name):
     deck = deck.replace(".include spice/sopxo.spice", cells + (spice / "sopxo.spice").read_text())
 
     # other project files are written in too, because the deck runs in a scratch folder
-    for included in re.findall(r"^\.include (benches/\S+)$", deck, re.M):
-        deck = deck.replace(f".include {included}", (ROOT / included).read_text())
+    while included := re.findall(r"^\.include ((?:benches|build)/\S+)$", deck, re.M):
+        for name in included:
+            deck = deck.replace(f".include {name}", (ROOT / name).read_text())
     return deck.replace(".end\n", "").rstrip() + "\n"
 
 

@@ -309,6 +309,17 @@ def startup_tau(lm, rn, rs):
     return 2 * lm / (rn - rs) if rn > rs else math.inf
 
 
+def thermal_amplitude(lm, c1, temp_c, f=F0):
+    """XI amplitude of the motional branch's thermal current, sqrt(kT / Lm), through C1."""
+    return math.sqrt(BOLTZMANN * (temp_c + 273.15) / lm) / (2 * math.pi * f * c1)
+
+
+def ready_time(lm, rn, rs, start, toggle, edges, f=F0):
+    """Time from a crystal amplitude start to READY: growth to the amplitude at which CLK_RAW toggles, then
+    the ctrl's count of edges."""
+    return startup_tau(lm, rn, rs) * math.log(toggle / start) + edges / f
+
+
 def loaded_q(lm, rs, loss, f=F0):
     return 2 * math.pi * f * lm / (rs + loss)
 

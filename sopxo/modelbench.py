@@ -10,12 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sopxo import kit, model, netlist, runlog, smallsignal, trim
+from sopxo import ctrlstate, kit, model, netlist, runlog, smallsignal, trim
 from sopxo.waves import read_wrdata, write_wrdata
 
 LM = 5.55427e-3
 CRYSTALS = (60, 10)
 OFFSETS = (1e3, 10e3, 100e3)
+# XI amplitude from which CLK_RAW toggles at the slow corners (square bench, finding R1)
+TOGGLE = 0.1
 TOP = ".include spice/sopxo.spice"
 BITS = 6
 TRIM_SOURCE = re.compile(r"^vtrim(\d) (tin\d) 0 0$", re.M)
@@ -105,8 +107,11 @@ def drain_noise(header, groups, folder):
 def estimates(amp, rn, temp_c, vdd, noise_density, corner):
     """Start-up, amplitude and phase-noise estimates from the model, by crystal R_S."""
     figures = {}
+    start = model.thermal_amplitude(LM, amp.c1, temp_c)
     for rs in CRYSTALS:
         figures[f"estimate_tau_rs{rs}_us"] = model.startup_tau(LM, rn, rs) * 1e6
+        # from thermal noise, the slowest start; a supply step kicks the crystal higher
+        figures[f"estimate_ready_rs{rs}_us"] = model.ready_time(LM, rn, rs, start, TOGGLE, ctrlstate.edges()) * 1e6
         point = model.running_point(amp, rs, temp_c, vdd)
         if point is None:
             raise kit.SimulationError(f"the model gives no running amplitude with R_S {rs} ohm")

@@ -107,6 +107,14 @@ def edges_in_tail(time, signal, supply, window):
     return rising.size + falling.size
 
 
+def time_high(time, signal, supply):
+    """Time [s] that signal spends above half of supply."""
+    if not supply > 0:
+        raise WaveformError(f"supply is {supply:g} V, a positive supply is needed")
+    above = (signal > supply / 2).astype(float)
+    return float(np.sum(np.diff(time) * (above[1:] + above[:-1]) / 2))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sopxo.settle",
                                      description="Settling times of the start-up bench.")
@@ -116,8 +124,10 @@ def main(argv=None):
                         help="figure reported as the latest settling time of its signals, in us")
     parser.add_argument("--period", type=float, help="average each signal over this period [s], with --tail")
     parser.add_argument("--tail", type=float, help="judge against the mean over this last part of the record [s]")
-    parser.add_argument("--edges", metavar="NAME=SIGNAL,SUPPLY",
+    parser.add_argument("--edges", action="append", default=[], metavar="NAME=SIGNAL,SUPPLY",
                         help="figure reported as the number of full-swing edges of SIGNAL in the edge window")
+    parser.add_argument("--high", action="append", default=[], metavar="NAME=SIGNAL,SUPPLY",
+                        help="figure reported as the time in us that SIGNAL spends above half of SUPPLY")
     parser.add_argument("--edge-window", type=float, default=10e-6, help="last part of the record for --edges [s]")
     runlog.add_option(parser)
     arguments = parser.parse_args(argv)
@@ -130,12 +140,14 @@ def main(argv=None):
         figures = [parse_figure(text) for text in arguments.figure]
         signals = [signal for _, names in figures for signal in names]
         references = [] if arguments.period is not None else [signal + "_dc" for signal in signals]
-        edges = None
-        if arguments.edges:
-            edges = parse_figure(arguments.edges)
-            if len(edges[1]) != 2:
-                raise WaveformError(f"--edges '{arguments.edges}' is not of the form name=signal,supply")
-        columns = read_wrdata(path, [*signals, *references, *(edges[1] if edges else [])])
+        levels = {}
+        for option, texts in (("--edges", arguments.edges), ("--high", arguments.high)):
+            for text in texts:
+                name, pair = parse_figure(text)
+                if len(pair) != 2:
+                    raise WaveformError(f"{option} '{text}' is not of the form name=signal,supply")
+                levels[name] = (option, *pair)
+        columns = read_wrdata(path, [*signals, *references, *(column for _, *pair in levels.values() for column in pair)])
     except (ValueError, OSError, runlog.RunLogError) as error:
         print(f"sopxo.settle: error: {error}", file=sys.stderr)
         return 2
@@ -151,15 +163,17 @@ def main(argv=None):
         print(f"{name} = {1e6 * value:.6g}")
         printed += 1
 
-    if edges:
-        name, (signal, supply) = edges
+    for name, (option, signal, supply) in levels.items():
+        level = float(np.median(columns[supply]))
         try:
-            count = edges_in_tail(columns["time"], columns[signal], float(np.median(columns[supply])),
-                                  arguments.edge_window)
+            if option == "--edges":
+                value = edges_in_tail(columns["time"], columns[signal], level, arguments.edge_window)
+            else:
+                value = time_high(columns["time"], columns[signal], level)
         except WaveformError as error:
             print(f"sopxo.settle: error: no {name}: {error}", file=sys.stderr)
             return 2
-        print(f"{name} = {count}")
+        print(f"{name} = {value}" if option == "--edges" else f"{name} = {1e6 * value:.6g}")
     return 0 if printed else 2
 
 

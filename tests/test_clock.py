@@ -362,3 +362,71 @@ def test_module_entry_point(osc_file):
     done = subprocess.run([sys.executable, "-m", "sopxo.clock", str(osc_file.parent / "absent.dat")], cwd=root,
                           capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == "" and "error" in done.stderr
+
+
+# trapezoidal lag
+
+def test_trapezoidal_lag_of_even_steps():
+    time = np.arange(0, 200 * PERIOD, 50e-12)
+    lag = clock.trapezoidal_lag(time, 10 * PERIOD, 190 * PERIOD, CRYSTAL)
+    assert lag == pytest.approx((2 * np.pi * CRYSTAL * 50e-12) ** 2 / 12, rel=1e-9)
+
+
+def test_trapezoidal_lag_weights_each_step_by_its_cube():
+    # half the window at 50 ps and half at 100 ps: (h1^3 + h2^3) / (h1 + h2) per pair of equal spans
+    first = np.arange(0, 100 * PERIOD, 50e-12)
+    time = np.concatenate((first, first[-1] + np.arange(1, round(100 * PERIOD / 100e-12) + 1) * 100e-12))
+    lag = clock.trapezoidal_lag(time, time[0], time[-1], CRYSTAL)
+    omega = 2 * np.pi * CRYSTAL
+    spans = (first[-1] - first[0], time[-1] - first[-1])
+    expected = omega ** 2 / 12 * (spans[0] * 50e-12 ** 2 + spans[1] * 100e-12 ** 2) / sum(spans)
+    assert lag == pytest.approx(expected, rel=1e-6)
+
+
+def test_trapezoidal_correction_raises_the_frequency_by_the_lag():
+    columns = record(pulse_train(cycles=RECORD_CYCLES - 2))
+    plain = clock.measure_clock(columns, nominal=CRYSTAL)
+    corrected = clock.measure_clock(columns, nominal=CRYSTAL, trapezoidal=True)
+    lag = (2 * np.pi * CRYSTAL * STEP) ** 2 / 12
+    assert corrected["trap_ppm"] == pytest.approx(1e6 * lag, rel=1e-6)
+    assert corrected["freq_ppm"] - plain["freq_ppm"] == pytest.approx(1e6 * lag, rel=1e-3)
+
+
+def ringdown(tmp_path, step):
+    from sopxo import kit
+
+    deck = (Path(__file__).parent / "cases" / "ringdown.spice").read_text()
+    output, folder = kit.run(deck.replace(".param step=50p", f".param step={step}"), tmp_path)
+    return folder / "ringdown.dat"
+
+
+@pytest.mark.parametrize("step", ["50p", "100p"])
+def test_ringdown_reads_the_analytic_frequency(tmp_path, step):
+    lm, cm, load = 5.55427e-3, 3e-15, 5.5e-12
+    analytic = 1 / (2 * np.pi * math.sqrt(lm * cm * load / (cm + load)))
+    path = ringdown(tmp_path, step)
+    done = subprocess.run([sys.executable, "-m", "sopxo.clock", str(path), "--settle", "5", "--cycles", "100",
+                           "--nominal", str(analytic), "--trapezoidal"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = parse(done.stdout)
+    assert abs(figures["freq_ppm"]) < 0.5
+    # uncorrected, the same record reads (w h)^2 / 12 low
+    assert figures["trap_ppm"] == pytest.approx((2 * np.pi * analytic * float(step[:-1]) * 1e-12) ** 2 / 12 * 1e6, rel=0.01)
+
+
+def test_garbled_ringdown_record_fails(tmp_path):
+    path = ringdown(tmp_path, "50p")
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, "-m", "sopxo.clock", str(path), "--settle", "5", "--cycles", "100",
+                           "--nominal", "39e6", "--trapezoidal"], capture_output=True, text=True)
+    assert done.returncode != 0 and "not a number" in done.stderr and done.stdout == ""
+
+
+def test_trapezoidal_needs_nominal(tmp_path):
+    path = tmp_path / "osc.dat"
+    write_wrdata(path, record())
+    done = subprocess.run([sys.executable, "-m", "sopxo.clock", str(path), "--trapezoidal"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "needs --nominal" in done.stderr

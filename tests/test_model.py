@@ -391,3 +391,19 @@ def test_trim_bench_without_its_sources_fails():
         modelbench.set_code(body, 5)
     assert "vtrim0 tin0 0 {vddio}" in modelbench.set_code((kit.ROOT / "benches" / "trim.sp").read_text(), 5)
     assert "vtrim1 tin1 0 0\n" in modelbench.set_code((kit.ROOT / "benches" / "trim.sp").read_text(), 5)
+
+
+def test_thermal_amplitude_of_the_bench_crystal():
+    # sqrt(kT / Lm) at 300.15 K is 0.863 nA, through 5 pF at 39 MHz 0.704 uV
+    assert model.thermal_amplitude(5.55427e-3, 5e-12, 27.0) == pytest.approx(0.7045e-6, rel=1e-3)
+
+
+def test_ready_time_is_growth_then_count():
+    # tau = 2 Lm / (360 - 60) = 37.03 us, ln(0.1 / 1e-6) = 11.513, and 2048 edges at 39 MHz are 52.51 us
+    expected = 2 * 5.55427e-3 / 300 * math.log(1e5) + 2048 / 39e6
+    assert model.ready_time(5.55427e-3, 360.0, 60.0, 1e-6, 0.1, 2048) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(478.9e-6, rel=1e-3)
+
+
+def test_ready_time_without_gain_never_comes():
+    assert model.ready_time(5.55427e-3, 50.0, 60.0, 1e-6, 0.1, 2048) == math.inf

@@ -326,3 +326,40 @@ def test_cli_edges_missing_column_fails(tmp_path, capsys):
     status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi", "--period", str(PERIOD),
                             "--tail", "2e-6", "--edges", "clk_edges_rest=clk,vddio"], capsys)
     assert status == 2 and "missing columns clk" in err
+
+
+# time that a flag spends high
+
+@pytest.mark.parametrize("edges, expected_us", [([5e-6, 12e-6], 7.0), ([21e-6, 22e-6, 25e-6], 1.0 + (FINE[-1] - 25e-6) * 1e6)])
+def test_time_high(edges, expected_us):
+    assert settle.time_high(FINE, square(edges), 1.8) * 1e6 == pytest.approx(expected_us, abs=1e-3)
+
+
+def test_low_flag_has_no_high_time():
+    assert settle.time_high(FINE, np.full_like(FINE, 0.3), 1.8) == 0.0
+
+
+def test_time_high_rejects_dead_supply():
+    with pytest.raises(WaveformError, match="positive supply"):
+        settle.time_high(FINE, square([5e-6]), 0.0)
+
+
+def test_cli_edges_and_high_together(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, {"time": FINE, "xi": riding_sine(0.3, 2e-6, 0.15), "clk": square([22e-6, 23e-6]),
+                        "clkraw": square([24e-6]), "ready": square([3e-6, 5e-6]), "vddio": np.full_like(FINE, 1.8)})
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi", "--period", str(PERIOD),
+                            "--tail", "2e-6", "--edges", "clk_edges_rest=clk,vddio", "--edges", "raw_edges=clkraw,vddio",
+                            "--high", "ready_high_us=ready,vddio"], capsys)
+    lines = out.splitlines()
+    assert status == 0 and lines[-3:-1] == ["clk_edges_rest = 2", "raw_edges = 1"]
+    name, value = lines[-1].split(" = ")
+    assert name == "ready_high_us" and float(value) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_cli_malformed_high_fails(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    write_wrdata(path, {"time": FINE, "xi": riding_sine(0.3, 2e-6, 0.15), "ready": square([3e-6]), "vddio": np.full_like(FINE, 1.8)})
+    status, out, err = run([path, "--ramp-end", "10e-6", "--figure", "amp_settle_us=xi", "--period", str(PERIOD),
+                            "--tail", "2e-6", "--high", "ready_high_us=ready"], capsys)
+    assert status == 2 and "not of the form" in err

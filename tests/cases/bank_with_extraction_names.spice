@@ -11,7 +11,7 @@ Cw3 net_1_5_0 net_2_7_0 80f
 Cw4 net_2_7_0 VDD 25f
 .ends bank
 
-.subckt sopxo XI XO CLK VDD VDDIO VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt sopxo_analog XI XO CLK_RAW PD VDD VDDIO VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 gm XO VSS XI VSS 2m
 c1 XI VSS 5p
 c2 XO VSS 5p
@@ -19,5 +19,5 @@ xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS bank
 * dc paths only, far above any impedance at 39 MHz
 rdc1 XI VSS 1e15
 rdc2 XO VSS 1e15
-rclk CLK VSS 1e15
-.ends sopxo
+rclk CLK_RAW VSS 1e15
+.ends sopxo_analog

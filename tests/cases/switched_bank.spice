@@ -1,5 +1,5 @@
 * ideal transconductor with six binary trim bits of 100 fF units and kit switches, for the trim curve
-.subckt sopxo XI XO CLK VDD VDDIO VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt sopxo_analog XI XO CLK_RAW PD VDD VDDIO VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 gm XO VSS XI VSS 2m
 c1 XI VSS 5p
 c2 XO VSS 5p
@@ -26,5 +26,5 @@ rh5 P5 VDD 1e9
 * dc paths only, far above any impedance at 39 MHz
 rdc1 XI VSS 1e15
 rdc2 XO VSS 1e15
-rclk CLK VSS 1e15
-.ends sopxo
+rclk CLK_RAW VSS 1e15
+.ends sopxo_analog

@@ -108,3 +108,21 @@ The osc bench measured its 200 cycles after 20 settling cycles. At ss_cold the b
 | f82230f, settle 60 | sample 1 | 44.6, 50.0, 50.1, 50.0, 49.9 | 49.80 to 50.16 |
 
 Cause: the couplings settle by about the 45th cycle, so a 20-cycle settle put their transient into duty_min. Fix: the osc and sustain runs settle 60 cycles before they measure, and each run is 40 cycles longer. The rows' cycle counts did not change. The spread inside the measured cycles fell from about 3 to 6 points to under 0.4 points, so clk_mc_ss_duty_low no longer reads a transient, while the miss of clk_mc_ss_duty_high is a steady-state figure (61.72 % in sample 3, and 60.05 % in sample 6).
+
+## Power-down state of the buffer
+
+The first power-down cut held the buffer's first-stage outputs (B low, A high), so that IN rests low, INB high and the shifter's latch resets, and left the buffer on VDD. With PD high the core drew 3.3 uA from VDD at ff_hot (operating point, schematic, crystal at rest) against 1 uA for both supplies. Cause: with the well on VDD every off pfet_01v8_lvt leaks about 45 nA/um at 70 C and V_DS of 0.6 V, and in any rest state of the buffer one side's loads (60 um) and one driver (12.6 um) see the whole supply. No rest state leaves fewer than 73 um of them across the supply, and one with both sides high makes the aligner fight the drivers.
+
+| Cut | Result | Cause | Fix |
+|---|---|---|---|
+| state held, buffer on VDD | 3.3 uA from VDD at ff_hot | lvt pMOS leakage of 73 um | a supply switch |
+| nfet_01v8 supply switch xhead (W 20 um, gate PDB) from VDD to an inner rail | 0.4 nA off; buffer_skew -0.527 ns at ss_cold, 0.6 V, -10 degrees (extracted buffer) against 0.5 ns | 160 ohm and 3.5 mV of drop at ss_cold, and the extracted buffer moves about 10 ps per mV of its supply; a switch with no drop still gave -0.495 ns | no series element |
+| n-well switched from VDD to VDDIO by PD, sources on VDD, state held | 0 to 60 nA from VDD, 0 to 134 nA from VDDIO (operating point, corners and crossings, schematic); duty on the osc bench within 0.2 points of the design without PD | 1 to 1.4 V of reverse body bias raises the lvt threshold by about 0.2 V | kept |
+
+## Core-present detector without a sense of the I/O rail
+
+The first sopxo_guard pulled its detector node up through a long pfet_01v8 whose gate was VDD, to weaken it once the core rail is up. In a ramp of both rails together the lvt pull-down always won, the node never passed 0.15 V, and ON followed EN from about 0.5 V of VDDIO (tt), so the ctrl's registers were never reset while they could act on it (finding E2 of the design review). Cause: the pull-up's drive was VDDIO less VDD, which is small all through such a ramp, and nothing held ON low while VDDIO was too low for the registers' resets to work. Fix: the pull-up is six pfet_01v8_lvt of L 15 um with their gates on VSS, and the pull-down needs a second device whose gate copies the current of a pMOS and an nMOS threshold in series across VDDIO. ON then stays low from about 0.4 V of VDDIO until 1.0 to 1.3 V over the corners and crossings, in a DC sweep and in ramps of both rails together, of the core rail following VDDIO 0.2 V behind, and of VDDIO alone under a present core rail. The threshold stack stays on with EN low, because its large mirror gate charges slowly, and a stack switched by EN would delay every enable by several microseconds.
+
+## Clock tree on CLK_RAW
+
+The flow's clock tree put three clkbuf_4 on CLK_RAW to reach the two clock gates and the latch. With it the osc bench drew 78.7 uW at tt, R_S 60 ohm (schematic, 100 ps step) against 68.1 uW before the ctrl, and the ctrl's clock path added 0.35 points of duty. Cause: every buffer on CLK_RAW switches at 39 MHz once READY is up. Fix: the tree is built for the gated counter clock only, and CLK_RAW reaches its sinks without a buffer.
