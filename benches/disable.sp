@@ -34,7 +34,7 @@ bpre m1 xi i = (1 - {frozen}) * irun({vdd}, {vddio}, {rs}, temper) * max(0, 1 - 
 
 .csparam tstep={frozen ? 10n : 150p}
 .csparam tstop={frozen ? 10u : 0.6u}
-.options method=trap
+.options method=trap bypass=1
 .control
 set num_threads=1
 save v(clk) v(ready) v(vddio) v(xdut.clk_raw) v(en) v(xdut.pd) i(vvdd) i(vvddio)

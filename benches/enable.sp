@@ -23,7 +23,7 @@ vmot m1 m2 0
 cm m2 m3 3f
 rm m3 xo {rs}
 
-.options method=trap
+.options method=trap bypass=1
 .control
 set num_threads=1
 save v(xi) v(xdut.xcore.ng) v(clk) v(ready) v(vddio) v(xdut.pd) v(xdut.clk_raw) v(en)

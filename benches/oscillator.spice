@@ -42,15 +42,16 @@ bpre m1 xi i = ({ipre} > 0 ? {ipre} : {preload} * irun({vdd}, {vddio}, {rs}, tem
 
 .csparam crystal_rs={rs}
 * 60 settling cycles, the measured ones and two to spare
-* A 150 ps step slows the crystal by 111 ppm under the trapezoidal rule, which sopxo.clock takes out from the
-* record's steps. Against 100 ps it moves duty by up to 0.2 point, power by 0.2 uW and growth by under 0.1 ohm,
-* and the corrected frequency by under 0.01 ppm (extracted, tt, R_S 60 ohm).
+* A 200 ps step slows the crystal by 191 ppm under the trapezoidal rule, which sopxo.clock takes out from the
+* record's steps. trtol 2 shortens the steps at CLK's edges, and bypass skips devices whose voltages have not
+* moved. Against 150 ps with trtol 1 and no bypass (extracted, tt, R_S 60 ohm) this moves duty by up to 0.24
+* point, power by 0.4 uW, growth by 0.13 ohm and the corrected frequency by 0.03 ppm, in 60 % of the time.
 .csparam tstop={(60+cycles+2)/39e6}
-.options method=trap
+.options method=trap trtol=2 bypass=1
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vmot) i(vvdd) i(vvddio) v(vddio) v(xi)
-tran 150p $&tstop 0 150p
+tran 200p $&tstop 0 200p
 let clk = v(clk)
 let imot = i(vmot)
 let pwr = -v(vdd) * i(vvdd) - v(vddio) * i(vvddio)

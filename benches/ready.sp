@@ -25,7 +25,7 @@ rm m3 xo {rs}
 .include benches/osc_preload.spice
 bpre m1 xi i = irun({vdd}, {vddio}, {rs}, temper) * max(0, 1 - time / 1p)
 
-.options method=trap
+.options method=trap bypass=1
 .control
 set num_threads=1
 save v(clk) v(ready) v(vddio) v(xdut.clk_raw)

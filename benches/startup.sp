@@ -31,7 +31,7 @@ vmot m1 m2 0
 cm m2 m3 3f
 rm m3 xo {rs}
 
-.options method=trap
+.options method=trap bypass=1
 .control
 set num_threads=1
 save v(xi) v(xdut.xcore.ng) v(xdut.xcore.ba) v(xdut.xcore.bb) v(clk) v(vddio) i(vmot) v(xdut.clk_raw)

@@ -476,7 +476,15 @@ def sequence_plot():
     return ready, disable
 
 
-def main():
+def main(argv):
+    # the enable sequence alone, for a quick redraw of its timing diagram
+    if argv == ["sequence"]:
+        try:
+            sequence_plot()
+        except (PlotError, WaveformError, OSError) as error:
+            print(f"plots: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         rn = rn_plot()
         clk = clk_plot()
@@ -493,4 +501,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -7,7 +7,7 @@ from sopxo import runlog
 from sopxo.clock import crossing_time
 from sopxo.waves import WaveformError, read_wrdata, record_path
 
-RUNT = 0.4
+RUNT = 0.8
 FIGURES = ("ready_edges", "clk_first_high_pct", "clk_last_high_pct", "clk_runts", "clk_edges_after_en",
            "pd_delay_ns", "off_current_ua")
 COLUMNS = {"ready_edges": ("clkraw", "ready"), "clk_first_high_pct": ("clk", "clkraw"),
@@ -24,15 +24,32 @@ def crossings(time, signal, level, rising):
     return np.array([crossing_time(time, signal, i, level) for i in index])
 
 
-def high_widths(time, signal, supply):
-    """Widths of the high pulses that both rise and fall inside the record, at half the supply."""
+def high_pulses(time, signal, supply):
+    """(start, stop) of each high pulse that falls inside the record, at half the supply; a pulse that is high
+    when the record begins starts there."""
     ups, downs = crossings(time, signal, supply / 2, True), crossings(time, signal, supply / 2, False)
-    widths = []
-    for start in ups:
+    starts = list(ups) if signal[0] < supply / 2 else [time[0], *ups]
+    pulses = []
+    for start in starts:
         later = downs[downs > start]
         if later.size:
-            widths.append(later[0] - start)
-    return np.array(widths)
+            pulses.append((start, later[0]))
+    return pulses
+
+
+def shares(time, clk, clkraw, supply):
+    """Each CLK high pulse's width over that of the CLK_RAW high phase around its middle, with the pulse.
+
+    A pulse with no CLK_RAW phase around it has a share of 0.
+    """
+    phases = high_pulses(time, clkraw, supply)
+    found = []
+    for start, stop in high_pulses(time, clk, supply):
+        middle = (start + stop) / 2
+        around = [(rise, fall) for rise, fall in phases if rise <= middle <= fall]
+        share = (stop - start) / (around[0][1] - around[0][0]) if around else 0.0
+        found.append((start, stop, share))
+    return found
 
 
 def partial_excursions(signal, supply):
@@ -67,18 +84,12 @@ def first_crossing(time, signal, level, rising, name):
     return found[0]
 
 
-def last_high(time, signal, supply):
-    """Width of the last high pulse that falls inside the record; one high from the start counts from there."""
-    downs = crossings(time, signal, supply / 2, False)
-    if downs.size == 0:
-        raise WaveformError("CLK never falls")
-    ups = crossings(time, signal, supply / 2, True)
-    earlier = ups[ups < downs[-1]]
-    return downs[-1] - (earlier[-1] if earlier.size else time[0])
-
-
 def measure(columns, names, period=None, tail=None):
-    """The requested figures, as a dict of name to value."""
+    """The requested figures, as a dict of name to value.
+
+    A whole high phase of CLK is one of CLK_RAW passed through the gate, so first and last are given as a share
+    of the CLK_RAW phase they come from, and a runt is a pulse under RUNT of it or one short of the rail.
+    """
     time = columns["time"]
     supply = float(np.median(columns["vddio"]))
     if not supply > 0:
@@ -90,16 +101,14 @@ def measure(columns, names, period=None, tail=None):
             ready = first_crossing(time, columns["ready"], middle, True, "READY")
             edges = crossings(time, columns["clkraw"], middle, True)
             figures[name] = int(np.count_nonzero(edges < ready))
-        elif name == "clk_first_high_pct":
-            widths = high_widths(time, columns["clk"], supply)
-            if widths.size == 0:
-                raise WaveformError("CLK has no high pulse that rises and falls inside the record")
-            figures[name] = 100 * widths[0] / clock_period(time, columns["clkraw"], supply, period)
-        elif name == "clk_last_high_pct":
-            figures[name] = 100 * last_high(time, columns["clk"], supply) / clock_period(time, columns["clkraw"], supply, period)
+        elif name in ("clk_first_high_pct", "clk_last_high_pct"):
+            pulses = shares(time, columns["clk"], columns["clkraw"], supply)
+            if not pulses:
+                raise WaveformError("CLK has no high pulse that falls inside the record")
+            figures[name] = 100 * pulses[0 if name == "clk_first_high_pct" else -1][2]
         elif name == "clk_runts":
-            cycle = clock_period(time, columns["clkraw"], supply, period)
-            short = np.count_nonzero(high_widths(time, columns["clk"], supply) < RUNT * cycle)
+            pulses = shares(time, columns["clk"], columns["clkraw"], supply)
+            short = sum(share < RUNT for _, _, share in pulses)
             figures[name] = int(short + partial_excursions(columns["clk"], supply))
         elif name == "clk_edges_after_en":
             # the gate's enable follows READY at the next rising edge, so an EN fall just ahead of an edge still

@@ -47,11 +47,20 @@ def test_ready_edges_counts_clk_raw_edges_before_ready(edges):
     assert figures["ready_edges"] == edges
 
 
-def test_first_high_is_a_share_of_the_clk_raw_period():
-    clkraw = square(TIME, PERIOD, 0.52 * PERIOD)
-    clk = gated(6, 40, high=0.52 * PERIOD)
+def test_first_high_is_a_share_of_its_clk_raw_phase():
+    clkraw = square(TIME, PERIOD, 0.5 * PERIOD)
+    clk = gated(6, 40, high=0.45 * PERIOD)
     figures = sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_first_high_pct", "clk_runts"])
-    assert figures["clk_first_high_pct"] == pytest.approx(52, abs=0.3)
+    assert figures["clk_first_high_pct"] == pytest.approx(90, abs=0.3)
+    assert figures["clk_runts"] == 0
+
+
+def test_short_phases_of_clk_raw_itself_are_whole():
+    # a clk_raw of 37 % duty, as while the buffer couplings settle, passed whole
+    clkraw = square(TIME, PERIOD, 0.37 * PERIOD)
+    clk = gated(6, 40, high=0.37 * PERIOD)
+    figures = sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_first_high_pct", "clk_runts"])
+    assert figures["clk_first_high_pct"] == pytest.approx(100, abs=0.5)
     assert figures["clk_runts"] == 0
 
 
@@ -59,13 +68,13 @@ def test_short_first_pulse_is_a_runt():
     clkraw = square(TIME, PERIOD, 0.5 * PERIOD)
     clk = np.maximum(square(TIME, PERIOD, 3e-9, start=5.2 * PERIOD, stop=5.9 * PERIOD), gated(6, 40))
     figures = sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_first_high_pct", "clk_runts"])
-    assert figures["clk_first_high_pct"] == pytest.approx(100 * 3e-9 / PERIOD, abs=1)
+    assert figures["clk_first_high_pct"] == pytest.approx(100 * 3e-9 / (0.5 * PERIOD), abs=1)
     assert figures["clk_runts"] == 1
 
 
 def test_pulse_that_never_reaches_the_rail_is_a_runt():
     clkraw = square(TIME, PERIOD, 0.5 * PERIOD)
-    clk = gated(6, 40) + 0.5 * square(TIME, PERIOD, 0.5 * PERIOD, start=3 * PERIOD, stop=3.9 * PERIOD)
+    clk = gated(6, 40) + 0.4 * square(TIME, PERIOD, 0.5 * PERIOD, start=3 * PERIOD, stop=3.9 * PERIOD)
     assert sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_runts"])["clk_runts"] == 1
 
 
@@ -78,7 +87,7 @@ def test_last_high_and_no_edge_after_en():
     pd = step(TIME, 21.5 * PERIOD)
     figures = sequence.measure(record(clkraw=clkraw, clk=clk, en=en, pd=pd),
                                ["clk_last_high_pct", "clk_edges_after_en", "pd_delay_ns", "clk_runts"])
-    assert figures["clk_last_high_pct"] == pytest.approx(48, abs=0.3)
+    assert figures["clk_last_high_pct"] == pytest.approx(96, abs=0.5)
     assert figures["clk_edges_after_en"] == 0
     assert figures["pd_delay_ns"] == pytest.approx(1.25 * PERIOD * 1e9, abs=0.05)
     assert figures["clk_runts"] == 0
@@ -101,16 +110,17 @@ def test_gate_that_stays_open_shows_edges_after_en():
 
 
 def test_frozen_clock_counts_its_last_high_from_the_record_start():
-    clk = SUPPLY * (TIME < 30 * PERIOD)
-    clkraw = clk.copy()
-    figures = sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_last_high_pct"], period=PERIOD)
-    assert figures["clk_last_high_pct"] == pytest.approx(3000, rel=1e-3)
+    clkraw = SUPPLY * (TIME < 30 * PERIOD)
+    clk = SUPPLY * (TIME < 30 * PERIOD + 0.3e-9)
+    figures = sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_last_high_pct", "clk_runts"])
+    assert figures["clk_last_high_pct"] == pytest.approx(100, abs=0.1)
+    assert figures["clk_runts"] == 0
 
 
-def test_frozen_clock_needs_a_period():
-    clk = SUPPLY * (TIME < 30 * PERIOD)
-    with pytest.raises(WaveformError, match="--period"):
-        sequence.measure(record(clkraw=clk, clk=clk), ["clk_last_high_pct"])
+def test_pulse_outside_any_clk_raw_phase_is_a_runt():
+    clkraw = square(TIME, PERIOD, 0.5 * PERIOD)
+    clk = square(TIME, PERIOD, 2e-9, start=0.6 * PERIOD, stop=0.9 * PERIOD)
+    assert sequence.measure(record(clkraw=clkraw, clk=clk), ["clk_runts"])["clk_runts"] == 1
 
 
 @pytest.mark.parametrize("current", [0.25e-6, 2.5e-6])
