@@ -32,9 +32,9 @@ bpre m1 xi i = (1 - {frozen}) * irun({vdd}, {vddio}, {rs}, temper) * max(0, 1 - 
 .ic v(xdut.xcore.xshifter.o)={frozen * vddio} v(xdut.xcore.xshifter.ob)=0
 .ic v(xdut.xcore.xshifter.q)={frozen * vddio} v(xdut.xcore.xshifter.qb)={(1 - frozen) * vddio}
 
-.csparam tstep={frozen ? 10n : 150p}
+.csparam tstep={frozen ? 10n : 200p}
 .csparam tstop={frozen ? 10u : 0.6u}
-.options method=trap bypass=1
+.options method=trap trtol=2 bypass=1
 .control
 set num_threads=1
 save v(clk) v(ready) v(vddio) v(xdut.clk_raw) v(en) v(xdut.pd) i(vvdd) i(vvddio)

@@ -27,7 +27,7 @@ rm m3 xo {rs}
 .control
 set num_threads=1
 save v(xi) v(xdut.xcore.ng) v(clk) v(ready) v(vddio) v(xdut.pd) v(xdut.clk_raw) v(en)
-tran 5n 16u 0 5n
+tran 5n 14u 0 5n
 let xi = v(xi)
 let ng = v(xdut.xcore.ng)
 let clk = v(clk)

@@ -25,11 +25,11 @@ rm m3 xo {rs}
 .include benches/osc_preload.spice
 bpre m1 xi i = irun({vdd}, {vddio}, {rs}, temper) * max(0, 1 - time / 1p)
 
-.options method=trap bypass=1
+.options method=trap trtol=2 bypass=1
 .control
 set num_threads=1
 save v(clk) v(ready) v(vddio) v(xdut.clk_raw)
-tran 150p 400n 0 150p
+tran 200p 400n 0 200p
 let clk = v(clk)
 let ready = v(ready)
 let vddio = v(vddio)

@@ -35,7 +35,7 @@ rm m3 xo {rs}
 .control
 set num_threads=1
 save v(xi) v(xdut.xcore.ng) v(xdut.xcore.ba) v(xdut.xcore.bb) v(clk) v(vddio) i(vmot) v(xdut.clk_raw)
-tran 2n 30u 0 2n
+tran 5n 30u 0 5n
 let xi = v(xi)
 let ng = v(xdut.xcore.ng)
 let ba = v(xdut.xcore.ba)

@@ -47,7 +47,7 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - 7
      - CI time: at 120 k points one osc run takes 1 to 2 minutes.
      - low
-     - startup bench at a 2 ns step; every bench's run time recorded.
+     - startup bench at a 5 ns step over 30 us; every bench's run time recorded.
      - CI wall time printed by .ci/run and recorded in the README.
    * - 8
      - Bias-loop phase margin read with the injection at the XI end gives a meaningless figure, and a failed operating point falls back to a transient without an error.

@@ -7,9 +7,14 @@ from sopxo import ctrlnet, kit
 CASES = Path(__file__).parent / "cases"
 
 
-def build(netlist="ctrlnet_tiny.v"):
-    return ctrlnet.build((CASES / netlist).read_text(), (CASES / "ctrlnet_tiny.spef").read_text(),
-                         kit.STDCELLS.read_text(), ctrlnet.LIBERTY)
+def build(change=None):
+    """The tiny case, with one text in it replaced where change gives (old, new)."""
+    netlist = (CASES / "ctrlnet_tiny.v").read_text()
+    if change:
+        assert change[0] in netlist
+        netlist = netlist.replace(*change)
+    return ctrlnet.build(netlist, (CASES / "ctrlnet_tiny.spef").read_text(), kit.STDCELLS.read_text(),
+                         ctrlnet.LIBERTY)
 
 
 def elements(text):
@@ -96,12 +101,12 @@ def test_three_valued_functions():
 
 def test_garbled_netlist_fails():
     with pytest.raises(ctrlnet.NetlistError, match="expected , or \\)"):
-        build("ctrlnet_garbled.v")
+        build((".A(ready_q),\n    .Y(gate_n));", ".A(ready_q)\n    .Y(gate_n));"))
 
 
 def test_missing_cell_fails():
     with pytest.raises(ctrlnet.NetlistError, match="sky130_fd_sc_hd__nokit_1 is not in the kit's SPICE"):
-        build("ctrlnet_nokit.v")
+        build(("sky130_fd_sc_hd__or2_1 _11_", "sky130_fd_sc_hd__nokit_1 _11_"))
 
 
 def test_missing_parasitics_fail():
