@@ -57,9 +57,10 @@ square: setup
 plots: setup
 	$(PYTHON) scripts/plots.py
 
-# electrical characteristics of doc/datasheet.md from the last signoff run of signoff/sopxo.toml
+# electrical characteristics and the start-up plot of doc/datasheet.md from the last signoff run of signoff/sopxo.toml
 datasheet: setup
 	$(PYTHON) scripts/characteristics.py build/signoff/sopxo $$(git rev-parse --short HEAD)
+	$(PYTHON) scripts/plots.py startup build/signoff/sopxo
 
 FLOW_HOME ?= /opt/orfs/flow
 PDK_ROOT ?= /opt/pdk

@@ -182,8 +182,8 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - R1
      - Below a threshold amplitude CLK stops or runs far from 50 %. On the square bench at sf_cold, 0.6 V, 1.98 V it stays high from 50 to 100 mV per pin, gives 86.9 % at 150 mV and is clean from 200 mV, while XI runs at 0.33 V there, so build-up passes through a dead band. A tail of twice one load leaves the surplus current in the side that should be off.
      - medium
-     - Open. Loads of three units against tails of four, five or six were tried and made mismatch and phase worse (doc/failures.md). The least amplitude is recorded by the square bench's amplitude sweep and must be stated as a condition of CLK during build-up.
-     - ``make square`` (doc/square.md, amplitude sweep, not in CI).
+     - Loads of three units against tails of four, five or six were tried and made mismatch and phase worse (doc/failures.md). The least amplitude is recorded by the square bench's amplitude sweep. sopxo_ctrl now holds CLK low until READY, which rises 2048 CLK_RAW rising edges after ON (52.5 us): at sf_cold, the least R_N of the corner crossings, the time constant 2 Lm / (R_N - R_S) is 60 us with R_S 60 ohm (R_N 246 ohm, rn on the extracted core, signoff/sopxo_crossings.toml), so the amplitude doubles in about 41 us, so it passes from the dead band's top at 100 mV to the clean 200 mV before READY. The count comes from that estimate, and no run builds the crystal up from rest to READY.
+     - ``make square`` (doc/square.md, amplitude sweep, not in CI); rows ready_edges, ready_first_high and ready_runts (ready bench, counter set four edges short of its count, every corner); the logic bench's count checks.
    * - R2
      - The tail is still at the edge of saturation, -33 to +3 mV of V_DS over V_DSAT at rest and down to -51 mV at a crossing, so the cover asked in finding C4 fails, and a larger tap (27 of 160 kohm) broke sf_cold.
      - low
@@ -262,7 +262,7 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
    * - T4
      - The whole ctrl at transistor level is about 900 transistors, several times the analog core, and in each of the 50 osc runs it would take CI far past its budget.
      - high
-     - The osc and startup benches carry the ctrl's clock netlist (sopxo_ctrl_clock, 13 cells, 156 transistors: the two clock gates, the gate's enable and the READY flop held at 1 by .ic, the latch and the port buffers), written by sopxo.ctrlnet from the routed netlist. The whole ctrl runs in the enable, ready and disable benches, and the counter is proven in Icarus. The osc and sustain runs take a 100 ps step with the trapezoidal error removed from the record's steps, and the sustain runs leave the ctrl out.
+     - The osc and startup benches carry the ctrl's clock netlist (sopxo_ctrl_clock, 13 cells, 156 transistors: the two clock gates, the gate's enable and the READY flop held at 1 by .ic, the latch and the port buffers), written by sopxo.ctrlnet from the routed netlist. The whole ctrl runs in the enable, ready and disable benches, and the counter is proven in Icarus. The osc and sustain runs take steps of at most 200 ps with trtol 2 and device bypass, with the trapezoidal error taken out of the record's steps, the sustain runs leave the ctrl out, and the ctrl benches run with device bypass and short windows.
      - CI wall and CPU time printed by .ci/run and recorded in the README; one osc run timed on its own.
    * - E1
      - A runt on CLK at the disable. In the first RTL the on_seen latch took ON straight, so PD rose 0.35 to 0.77 ns after ON, while READY's clear reached the clock gate 0.9 to 1.6 ns after ON. With ON falling in the last half nanosecond before a CLK_RAW rise, the gate had latched READY high and PD then cut CLK_RAW's high phase: 2.9 ns of CLK high at tt and 1.6 ns at ff_hot against 12.9 and 13.3 ns (review runs, schematic with the flow's netlist).

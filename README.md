@@ -1,6 +1,6 @@
 # sopxo
 
-sopxo is a 39 MHz Pierce crystal-oscillator macro in SKY130 for a battery-powered sensor-node chip. Its amplifier runs from a core rail of 0.6 to 0.8 V, and its bias reference and CLK output from a 1.8 V I/O rail (1.62 to 1.98 V). The specification also sets R_N at 0.5 V and, as a stretch figure, at 0.45 V, both at typical only. The amplifier is a CMOS inverter with split DC bias, sized by the width sweep of the published method, and it shows at least 180 ohm of negative resistance at every corner. A squaring buffer that compares XI with XO, and a level shifter with a set-reset latch, turn the crystal sine into CLK.
+sopxo is a 39 MHz Pierce crystal-oscillator macro in SKY130 for a battery-powered sensor-node chip. Its amplifier runs from a core rail of 0.6 to 0.8 V, and its bias reference and CLK output from a 1.8 V I/O rail (1.62 to 1.98 V). The specification also sets R_N at 0.5 V and, as a stretch figure, at 0.45 V, both at typical only. The amplifier is a CMOS inverter with split DC bias, sized by the width sweep of the published method, and it shows at least 180 ohm of negative resistance at every corner. A squaring buffer that compares XI with XO, and a level shifter with a set-reset latch, turn the crystal sine into CLK. EN powers the macro up and down through sopxo_guard, and sopxo_ctrl (SystemVerilog, routed by the kit's OpenROAD flow) holds CLK low until READY rises.
 
 ```
               C1 5 pF              C2 5 pF       each 4.18 pF fixed (sopxo_caps) and 0 to 1.58 pF
@@ -23,14 +23,16 @@ The load capacitors C1 and C2 are each a fixed MIM part in sopxo_caps and a bank
 
 ## Ports
 
-| Port | Domain | Function |
-|---|---|---|
-| XI, XO | core | crystal pins, each with 5 pF to VSS |
-| CLK | I/O | square clock at the crystal frequency, into a clkbuf_4 on the benches |
-| VDD | core | amplifier and squaring buffer, 0.6 to 0.8 V |
-| VDDIO | I/O | reference current, level shifter and CLK driver, 1.62 to 1.98 V |
-| VSS | | ground and the one substrate tie |
-| TRIM0 to TRIM5 | I/O | load-trim code, binary, TRIM5 the most significant bit; 100000 gives 5 pF per pin |
+| Port | Domain | Direction | Function |
+|---|---|---|---|
+| XI, XO | core | analog | crystal pins, each with 5 pF to VSS |
+| CLK | I/O | output | square clock at the crystal frequency, into a clkbuf_4 on the benches, held low until READY rises |
+| EN | I/O | input | enable, active high, VDDIO-level logic; low powers the macro down and holds CLK and READY low |
+| READY | I/O | output | VDDIO-level logic; rises once 2048 cycles of the squared crystal signal have been counted after EN rises, and falls at once when EN falls |
+| VDD | core | supply | amplifier and squaring buffer, 0.6 to 0.8 V |
+| VDDIO | I/O | supply | reference current, level shifter, guard, ctrl and CLK driver, 1.62 to 1.98 V |
+| VSS | | ground | ground and the one substrate tie |
+| TRIM0 to TRIM5 | I/O | input | load-trim code, binary, TRIM5 the most significant bit; 100000 gives 5 pF per pin |
 
 ## Results
 
@@ -181,7 +183,7 @@ make check    # pytest, the layout, then signoff run on each configuration in si
 
 Both `make` and `make check` install the Python packages they import (numpy, scipy, matplotlib, pytest) and draw the blocks before anything simulates them, so they run on a fresh clone.
 
-`make sweep`, `make amplitude`, `make crossings`, `make square`, `make plain-stage` and `make osc-window` rerun the studies in doc/, and `make plots` draws the datasheet's plots. They are not part of CI. `make datasheet` rewrites the electrical-characteristics tables of doc/datasheet.md from the last `signoff run signoff/sopxo.toml` in build/.
+`make sweep`, `make amplitude`, `make crossings`, `make square`, `make plain-stage` and `make osc-window` rerun the studies in doc/, and `make plots` draws the datasheet's plots. They are not part of CI. `make datasheet` rewrites the electrical-characteristics tables of doc/datasheet.md and redraws its start-up plot from the last `signoff run signoff/sopxo.toml` in build/.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, KLayout's Python module ($PYTHON_EXE) and the SKY130 PDK under $PDK_ROOT. `signoff run signoff/sopxo.toml` judges every row of the specification and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason and best figure. CI (.ci/run) installs its Python packages, runs `make check`, prints signoff/pending and its own wall time, and fails on SIGNOFF FAIL or ERROR.
 

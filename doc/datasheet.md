@@ -1,6 +1,6 @@
 # sopxo datasheet
 
-sopxo is a 39 MHz Pierce crystal-oscillator macro for SKY130. A CMOS inverter of low-threshold devices drives the crystal between XI and XO from a core rail of 0.6 to 0.8 V, with 5 pF of MIM load capacitance on each pin at the middle trim code. The pMOS gate is XI, held at the level of XO by a 500 kohm feedback resistor, and the nMOS gate is coupled from XI and biased by a mirror of a reference current taken from the I/O rail, so the amplifier's current does not follow the sum of thresholds. A squaring buffer compares XI with XO, and a set-reset level shifter turns its two outputs into CLK in the 1.8 V domain. A six-bit load trim switches 25 fF MIM units onto both pins alike and moves the frequency by about 119 ppm over its 64 codes at tt in small signal. Every figure is at the middle code (TRIM = 100000) unless its row names another.
+sopxo is a 39 MHz Pierce crystal-oscillator macro for SKY130. A CMOS inverter of low-threshold devices drives the crystal between XI and XO from a core rail of 0.6 to 0.8 V, with 5 pF of MIM load capacitance on each pin at the middle trim code. The pMOS gate is XI, held at the level of XO by a 500 kohm feedback resistor, and the nMOS gate is coupled from XI and biased by a mirror of a reference current taken from the I/O rail, so the amplifier's current does not follow the sum of thresholds. A squaring buffer compares XI with XO, and a set-reset level shifter turns its two outputs into CLK in the 1.8 V domain. EN powers the macro up and down, and a counter holds CLK low until READY rises. A six-bit load trim switches 25 fF MIM units onto both pins alike and moves the frequency by about 119 ppm over its 64 codes at tt in small signal. Every figure is at the middle code (TRIM = 100000) unless its row names another.
 
 ## Pins
 
@@ -8,9 +8,11 @@ sopxo is a 39 MHz Pierce crystal-oscillator macro for SKY130. A CMOS inverter of
 |---|---|---|---|
 | XI | core | analog | crystal pin, amplifier input, 5 pF to VSS |
 | XO | core | analog | crystal pin, amplifier output, 5 pF to VSS |
-| CLK | I/O | output | square clock at the crystal frequency, rated into one sky130_fd_sc_hd__clkbuf_4 input |
+| CLK | I/O | output | square clock at the crystal frequency, rated into one sky130_fd_sc_hd__clkbuf_4 input, held low until READY rises |
+| EN | I/O | input | enable, active high, VDDIO-level logic; low powers the macro down and holds CLK and READY low |
+| READY | I/O | output | VDDIO-level logic; rises once 2048 cycles of the squared crystal signal have been counted after EN rises, and falls at once when EN falls |
 | VDD | core | supply | amplifier and squaring buffer |
-| VDDIO | I/O | supply | reference current, level shifter and CLK driver |
+| VDDIO | I/O | supply | reference current, level shifter, guard, ctrl and CLK driver |
 | VSS | | ground | ground and the macro's one substrate tie |
 | TRIM0 to TRIM5 | I/O | input | load-trim code, TRIM5 the most significant bit, VDDIO-level static logic; 100000 gives 5 pF a pin |
 
@@ -32,9 +34,9 @@ The crystal on every bench is a Butterworth-Van Dyke model with Lm of 5.554 mH. 
 
 ## Operation
 
-After both rails ramp, XI and NG settle through the feedback resistor and the gate resistor within a microsecond of the ramp's end, and the buffer inputs are settled when it ends (plot below). The crystal then builds up from rest with the start-up time constant 2 Lm / (R_N - R_S), about 25 to 37 us (model estimate). The amplitude grows until the devices' compression and XO's clipping bring R_N down to R_S. XI runs at about 0.3 V peak at 0.6 V core, and XO swings close to both rails.
+After both rails ramp with EN high, the guard releases the core near the end of the ramp, and XI then settles through the feedback resistor within the specification's 20 us of the ramp's end (startup_amp below). The crystal then builds up from rest with the start-up time constant 2 Lm / (R_N - R_S), about 25 to 37 us (model estimate). The amplitude grows until the devices' compression and XO's clipping bring R_N down to R_S. XI runs at about 0.3 V peak at 0.6 V core, and XO swings close to both rails.
 
-CLK is valid once the crystal has passed a least amplitude. Below about 0.2 V per pin CLK can stay high or run far from 50 % at the slow and cold corners (0.15 V per pin gives 86.9 % at sf_cold, 0.6 V, 1.98 V on the schematic square bench, doc/square.md). A system that needs a clean first edge should gate CLK for several start-up time constants. With the crystal at rest CLK makes no edge, but its level at rest is not defined and depends on the corner.
+The squared crystal signal is valid once the crystal has passed a least amplitude. Below about 0.2 V per pin it can stay high or run far from 50 % at the slow and cold corners (0.15 V per pin gives 86.9 % at sf_cold, 0.6 V, 1.98 V on the schematic square bench, doc/square.md). CLK is held low until READY rises, then starts with a whole high phase and carries every crystal cycle. When EN falls, READY falls at once, CLK ends on a whole high phase, and the core powers down within about a microsecond.
 
 The trim code is static. It must be set before the oscillator starts, and a logic block that drives it should reset to 100000, the code at which the specification's figures hold. Code 0 runs about 70 ppm higher than the middle code in small signal. Changing the code while the oscillator runs steps both pins (about 80 mV when bit 5 closes), which disturbs CLK's duty for a few microseconds, and a plate just opened recharges through its holder in 60 to 200 us at ss_cold (finding T10 in doc/design_review.rst).
 
