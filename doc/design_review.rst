@@ -284,3 +284,8 @@ Figures of findings 1 to 21 and C1 to C7 come from schematic netlists. Runs name
      - medium
      - Open. Moving the diode into the amplifier's row changes the ports of both blocks, so it waits for the drawn top level, where the blocks are placed side by side.
      - Not covered by a figure. The mirror ratio's corner spread is inside the rn rows, but its gradient term is not simulated.
+   * - D1
+     - The datasheet and README lagged the guard and ctrl. They listed neither EN nor READY, and their start-up and running-offset figures predated the guard and the trapezoidal correction.
+     - medium
+     - Rewritten from the CI run of 3ff5e12.
+     - ``make datasheet``.

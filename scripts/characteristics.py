@@ -71,6 +71,11 @@ def source(folder, bench):
         raise CharacteristicsError(f"{folder}/spec/{bench}: no cells.spice")
     for deck in decks:
         cells = re.findall(r"^\* (\w+)(, extracted by Magic)?$", deck.read_text(), re.M)
+
+        # a command bench that simulates no cell, such as the logic bench or the flow's reports
+        if not cells:
+            phrases.add("no SPICE netlist, command bench")
+            continue
         extracted = sorted(name for name, mark in cells if mark)
         schematic = sorted(name for name, mark in cells if not mark)
         phrases.add("extracted " + ", ".join(name.removeprefix("sopxo_") for name in extracted)
