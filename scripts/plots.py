@@ -232,7 +232,7 @@ def clk_plot():
 # drawn from the records of a sign-off run, so that the plot shows the run that the datasheet's rows cite
 def startup_record(folder, corner):
     run = folder / "spec" / "startup" / corner
-    for name in ("startup.dat", "post.log", "cells.spice"):
+    for name in ("startup.dat", "post.log"):
         if not (run / name).is_file():
             raise PlotError(f"{run}: no {name}")
     figures = kit.figures((run / "post.log").read_text())
@@ -244,7 +244,7 @@ def startup_record(folder, corner):
 
 def startup_plot(folder):
     runs = {corner: startup_record(folder, corner) for corner in CORNERS}
-    netlist({"folder": folder / "spec" / "startup"})
+    print(f"startup netlist: {netlist({'folder': folder / 'spec' / 'startup'})}", flush=True)
 
     figure, grid = plt.subplots(2, 2, figsize=SIZE, sharex=True)
     for axes, node in zip(grid.flat, NODES):
@@ -476,24 +476,17 @@ def sequence_plot():
 
 
 def main(argv):
-    # the start-up plot from a sign-off run's folder, as make datasheet draws it
-    if len(argv) == 2 and argv[0] == "startup":
-        try:
-            startup_plot(Path(argv[1]))
-        except (PlotError, WaveformError, OSError) as error:
-            print(f"plots: error: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    # the enable sequence alone, for a quick redraw of its timing diagram
-    if argv == ["sequence"]:
-        try:
-            sequence_plot()
-        except (PlotError, WaveformError, OSError) as error:
-            print(f"plots: error: {error}", file=sys.stderr)
-            return 1
-        return 0
     try:
+        # the start-up plot from a sign-off run's folder, as make datasheet draws it
+        if len(argv) == 2 and argv[0] == "startup":
+            startup_plot(Path(argv[1]))
+            return 0
+
+        # the enable sequence alone, for a quick redraw of its timing diagram
+        if argv == ["sequence"]:
+            sequence_plot()
+            return 0
+
         rn = rn_plot()
         clk = clk_plot()
         noise = noise_plot()
