@@ -109,7 +109,7 @@ The rn bench prints the series-form load that the crystal's motional branch sees
 | R_N, 2 pF of board a pin | 331.9 ohm | 254.6 ohm | 345.5 ohm | rn |
 | offset at codes 0, 32 and 63 (small signal) | +233.1, +163.6, +113.9 ppm | +171.5, +108.7, +64.6 ppm | +285.9, +219.6, +169.3 ppm | trim |
 | trim range (small signal) | 119.2 ppm | 106.9 ppm | 116.7 ppm | trim |
-| least and largest step | 1.17, 3.60 ppm | 1.06, 2.78 ppm | 1.13, 4.26 ppm | trim |
+| least and largest step (small signal) | 1.17, 3.60 ppm | 1.06, 2.78 ppm | 1.13, 4.26 ppm | trim |
 | R_N at the top code | 402.0 ohm | 301.6 ohm | 412.1 ohm | trim |
 | running offset, middle code, 0.6 V, R_S 60 ohm (10 ohm) | +86.1 (+58.9) ppm | +62.9 (+41.7) ppm | +111.2 (+76.3) ppm | osc, corner VDDIO |
 | drive level, middle code, 0.6 V, R_S 60 ohm (10 ohm) | 12.8 (3.5) uW | 13.6 (3.6) uW | 10.6 (3.3) uW | osc, corner VDDIO |
@@ -194,7 +194,7 @@ Wall times of `signoff sim signoff/sopxo.toml BENCH --corner CORNER --samples 0`
 
 One osc run (262 crystal cycles) takes 150 s of wall time and CPU alone on the machine at tt (`make`, 161 s with its set-up and layout), against about 120 s before the bank and the longer settle. One sustain run (162 cycles) takes 81 s. `signoff run` makes 50 osc runs (24 corner, supply and crystal cases, 2 typical, 20 mismatch samples and 4 at the code ends) and 24 sustain runs. In the CI run of 3ff5e12, with 8 runs sharing the cores at a time, its spec check took 2,055 s, and by the times of their files the osc runs took 266 s each on average (13,300 s in all) and the sustain runs 50 s.
 
-The whole of CI (package installs, 284 pytest tests, `make layout`, `make flow`, and `signoff run` on the eight configurations in signoff/) took 2,682 s of wall time and 18,787 s of CPU time on a clean clone of commit 3ff5e12 with an empty HOME, on 8 cores with nothing else running, and exited 0. The verdicts were SIGNOFF OPEN for sopxo, with its four planted faults caught, and SIGNOFF PASS for sopxo_amp, sopxo_bank, sopxo_bias, sopxo_buffer, sopxo_crossings, sopxo_guard and sopxo_shifter. The run is over the budget of 3 CPU-hours and of 30 minutes on 8 cores, and stands in signoff/pending as ci_budget.
+The whole of CI (package installs, 284 pytest tests, `make layout`, `make flow`, and `signoff run` on the eight configurations in signoff/) ran on clean clones with an empty HOME, on 8 cores with nothing else running, and exited 0 both times. On commit 3ff5e12 it took 2,682 s of wall time and 18,787 s of CPU time. On commit 4fc3dfe, which differs only in documents and the plot script, cloned beside the project's shared folder so that the lock was compared, it took 2,018 s of wall time and 14,094 s of CPU time (spec check 1,501 s), and every figure of values.csv, every osc log and the start-up records were the same as in the run of 3ff5e12. The verdicts were SIGNOFF OPEN for sopxo, with its four planted faults caught and the lock matched, and SIGNOFF PASS for sopxo_amp, sopxo_bank, sopxo_bias, sopxo_buffer, sopxo_crossings, sopxo_guard and sopxo_shifter. Both runs are over the budget of 3 CPU-hours and of 30 minutes on 8 cores, which stands in signoff/pending as ci_budget.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # sopxo datasheet
 
-sopxo is a 39 MHz Pierce crystal-oscillator macro for SKY130. A CMOS inverter of low-threshold devices drives the crystal between XI and XO from a core rail of 0.6 to 0.8 V, with 5 pF of MIM load capacitance on each pin at the middle trim code. The pMOS gate is XI, held at the level of XO by a 500 kohm feedback resistor, and the nMOS gate is coupled from XI and biased by a mirror of a reference current taken from the I/O rail, so the amplifier's current does not follow the sum of thresholds. A squaring buffer compares XI with XO, and a set-reset level shifter turns its two outputs into CLK in the 1.8 V domain. EN powers the macro up and down, and a counter holds CLK low until READY rises. A six-bit load trim switches 25 fF MIM units onto both pins alike and moves the frequency by about 119 ppm over its 64 codes at tt in small signal. Every figure is at the middle code (TRIM = 100000) unless its row names another.
+sopxo is a 39 MHz Pierce crystal-oscillator macro for SKY130. A CMOS inverter of low-threshold devices drives the crystal between XI and XO from a core rail of 0.6 to 0.8 V, with 5 pF of MIM load capacitance on each pin at the middle trim code. The pMOS gate is XI, held at the level of XO by a 500 kohm feedback resistor, and the nMOS gate is coupled from XI and biased by a mirror of a reference current taken from the I/O rail, so the amplifier's current does not follow the sum of thresholds. A squaring buffer compares XI with XO, and a set-reset level shifter turns its two outputs into CLK in the 1.8 V domain. EN powers the macro up and down, and a counter holds CLK low until READY rises. A six-bit load trim switches 25 fF MIM units onto both pins alike and moves the running frequency by 49 ppm over its 64 codes at tt with R_S 60 ohm (44 ppm with R_S 10 ohm). Every figure is at the middle code (TRIM = 100000) unless its row names another.
 
 ## Pins
 
@@ -38,7 +38,7 @@ After both rails ramp with EN high, the guard releases the core near the end of 
 
 The squared crystal signal is valid once the crystal has passed a least amplitude. Below about 0.2 V per pin it can stay high or run far from 50 % at the slow and cold corners (0.15 V per pin gives 86.9 % at sf_cold, 0.6 V, 1.98 V on the schematic square bench, doc/square.md). CLK is held low until READY rises, then starts with a whole high phase and carries every crystal cycle. When EN falls, READY falls at once, CLK ends on a whole high phase, and the core powers down within about a microsecond.
 
-The trim code is static. It must be set before the oscillator starts, and a logic block that drives it should reset to 100000, the code at which the specification's figures hold. Code 0 runs about 70 ppm higher than the middle code in small signal. Changing the code while the oscillator runs steps both pins (about 80 mV when bit 5 closes), which disturbs CLK's duty for a few microseconds, and a plate just opened recharges through its holder in 60 to 200 us at ss_cold (finding T10 in doc/design_review.rst).
+The trim code is static. It must be set before the oscillator starts, and a logic block that drives it should reset to 100000, the code at which the specification's figures hold. On the running oscillator at tt, code 0 runs 27 ppm higher than the middle code with R_S 60 ohm (25 ppm with R_S 10 ohm). Changing the code while the oscillator runs steps both pins (about 80 mV when bit 5 closes), which disturbs CLK's duty for a few microseconds, and a plate just opened recharges through its holder in 60 to 200 us at ss_cold (finding T10 in doc/design_review.rst).
 
 ## Electrical characteristics
 
@@ -148,7 +148,7 @@ Each pin carries a fixed 4.18 pF MIM part and 63 alike 25 fF MIM units in six bi
 | Series-form load, codes 0 and 63 | 2.965, 3.879 | 3.376, 4.446 | 2.684, 3.393 | pF | trim |
 | Offset from the 4 pF-load frequency, codes 0, 32, 63 (small signal) | +233.1, +163.6, +113.9 | +171.5, +108.7, +64.6 | +285.9, +219.6, +169.3 | ppm | trim |
 | Trim range, codes 0 to 63 (small signal) | 119.2 | 106.9 | 116.7 | ppm | trim |
-| Least and largest step | 1.17, 3.60 | 1.06, 2.78 | 1.13, 4.26 | ppm | trim |
+| Least and largest step (small signal) | 1.17, 3.60 | 1.06, 2.78 | 1.13, 4.26 | ppm | trim |
 | R_N at the top code | 402.0 | 301.6 | 412.1 | ohm | trim |
 | R_N with 2 pF of board a pin, middle code | 331.9 | 254.6 | 345.5 | ohm | rn |
 | Running offset, middle code, R_S 60 ohm | +86.1 | +62.9 | +111.2 | ppm | osc |
